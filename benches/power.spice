@@ -1,0 +1,25 @@
+AROFE active power at code 0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/blocks/arofe.spice
+
+* supply and controls, code 0
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vstep step 0 0
+vthru thru 0 {vdd}
+vr3 r3 0 0
+vr6 r6 0 0
+vr9 r9 0 0
+
+* idle source, quad held on
+vsrc src 0 0
+vlop lop 0 {vdd}
+vlon lon 0 0
+xfix src rfin outp outn lop lon 0 fixture
+xdut rfin outp outn pd ok step thru r3 r6 r9 vdd 0 arofe
+
+* idle current from a transient, since a failed operating point falls back silently
+.tran 1n 1u
+.meas tran idd avg i(vdd) from=600n to=1u
+.meas tran power_mw param='-idd*vdd*1000'
+.end

@@ -1,0 +1,83 @@
+* Constant-gm bias reference
+
+.subckt bias pd ok ib_lna ib_s2d vdd vss
+
+* Power-down inverter
+* minimum devices, it only drives the gp clamp
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* NMOS core
+* 10/1 unit runs 50 uA at gm/Id near 10
+xm1 gn gn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* four units, K = 4 against the diode
+xm2a gp gn src vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2b gp gn src vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2c gp gn src vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm2d gp gn src vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 1.78 kohm sets 50 uA in each core branch at tt
+xr1 src vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5
+
+* PMOS mirror
+* 40/1.5 unit carries 50 uA. L of 1.5 keeps each output within 1.5% from 0.4 to 1.1 V at 1.71 V.
+xm3 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm4 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* LNA bias output
+* two units for 100 uA
+xolna1 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xolna2 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* s2d bias output
+* two units for 100 uA
+xos2d1 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xos2d2 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* Power-down clamps
+* 1/0.15 pulls the gp line, seven large gates, to vdd within 30 ns
+xpdgp gp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum device, gn carries only the diode and a few gates
+xpdgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start-up
+* 1/0.5 pulls gp down against the diode within a few ns
+xsu gp kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/8 sources 1 to 2 uA, the only static cost of the start-up
+xkickp kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2/0.5 outruns the pull-up once the core runs, so kick stays near 10 mV at every corner
+xkickn kick gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum device, holds kick low in power-down
+xkickpd kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Current detector
+* one unit copies the 50 uA reference
+xdetp det gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* same width as the degenerated device
+xdet1 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdet2 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdet3 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xdet4 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 1.18 times the core resistor puts the trip at 80% of the final current at tt.
+* The square-law ratio of 1.118 trips near 88%, because the devices run in moderate inversion.
+xr2 dsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=7.9
+* minimum devices, hold det low while starting and in power-down
+xdetsu det kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdetpd det pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Output buffer
+* minimum inverters, the load is one logic input
+xbuf1p okb det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf1n okb det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf2p ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf2n ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Ramp hold-down
+* Below about 1 V of supply the PMOS devices are off and det, okb and ok float during a ramp.
+* These capacitors hold ok low by coupling until the devices take over.
+* 8x8 (0.13 pF) is several times the coupling of the PMOS copy into det
+xcdet det vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 4x4 (32 fF) outweighs the junctions of the minimum inverters
+xcokb vdd okb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcok ok vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+.ends bias

@@ -1,0 +1,66 @@
+* Shunt-feedback LNA with positive-feedback load compensation
+.subckt lna in out ib pd vdd vss
+
+* input coupling, 28 ohm at 950 MHz against the 75 ohm match
+XCin g1 in sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+* gain stage
+* M1 at gm/Id near 9 and 8 mA keeps Cgs within the rfin budget
+XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
+XM2 d ib cn vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
+* RL 86 ohm carries 7 mA, 0.6 V drop
+XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
+XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
+XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
+XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
+* PMOS source beside RL, 1 mA at 10 times the bias diode
+XMP d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+
+* feedback follower, body tied to source in deep n-well
+XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+
+* shunt feedback, RF through a MIM so that no DC reaches M1
+XCF fb s3 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=2.69
+
+* positive feedback onto the cascode node
+XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+
+* output follower, 2 mA
+XM4 vdd d out out sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM4s out sink vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8
+
+* bias replica of the M1 and M2 stack at 1/80
+* Rc lifts ib 0.35 V above the replica gate, so M1 sees the same Vds as its replica
+XRc ib rtop vss sky130_fd_pr__res_high_po w=0.35 l=2.78
+XMrc rtop ib rmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XM1r rmid rtop vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XCcas ib vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 4 kohm keeps the bias network off the RF input and settles the gate in 40 ns after wake-up
+XRbig rtop g1 vss sky130_fd_pr__res_high_po w=0.35 l=3.31
+
+* follower sinks, filtered
+XRsink rtop sink vss sky130_fd_pr__res_high_po w=0.35 l=9.76
+XCsink sink vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PMOS source bias
+XMpn pbias rtop vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+XCpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* power-down clamps
+XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffc ib pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffr rtop pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffs sink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffp pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wiring and deep n-well loads
+Cw_d d vss 40f
+Cw_s3 s3 vss 60f
+Cw_out out vss 60f
+Cw_g1 g1 vss 20f
+Cw_cn cn vss 15f
+.ends lna

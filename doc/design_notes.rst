@@ -1,0 +1,100 @@
+Design notes
+============
+
+Each note records a failure met while the front end was designed, with its
+cause and the fix. Figures are from ``signoff sim signoff/arofe.toml BENCH
+--corner tt`` on the schematics, unless the note says otherwise.
+
+Bias inputs left floating
+-------------------------
+
+The first LNA and s2d netlists named their mirror input ``vcas`` and ``vt``
+and never used the ``ib`` port, so no bias current reached them and the
+chain gain read -80 dB. The port net is now the mirror input in both blocks.
+
+Rear steps grew with frequency
+------------------------------
+
+With plain series dividers into the 300 ohm s2d termination, the 3 dB step
+read 2.9 dB at 950 MHz and 3.65 dB at 2150 MHz, and the 3 to 4 step fell to
+0.56 dB at 2150 MHz. The s2d input (pair gate, wiring and section parasitics)
+acts as about 275 fF against the divider's source resistance. A MIM across
+each section resistor now matches its time constant to the termination's
+(648, 230 and 127 fF for the 3, 6 and 9 dB sections), so the ratio holds at
+high frequency. The steps at tt now lie between 2.81 and 3.09 dB.
+
+Input step short of 12 dB
+-------------------------
+
+The pi section was first designed for 75 ohm on both sides and gave 11.5 dB
+in the chain, because the switch resistance came out higher than the hand
+estimate. The legs were resized to 94 ohm shunt and 133 ohm series poly.
+
+Switches more resistive than estimated
+--------------------------------------
+
+The through switches read 12.6 ohm at tt and the section switches 37.6 ohm,
+against hand estimates of 8 and 25 ohm. At ff_hot they read 14.3 and
+42.9 ohm, more than at ss_cold, because mobility at 85 C matters more than
+the process corner. The sections were retuned by simulation. The through
+switches still cost about 0.7 dB in the input step and are a candidate for
+more width once the corners are closed.
+
+Slow gain settling after wake-up
+--------------------------------
+
+The first wake run settled in 1.5 us. M1's gate is biased through a large
+resistor and sees the input and feedback MIMs (8.9 pF), which gave a 178 ns
+time constant with 20 kohm. The rear attenuator's input node was also kicked
+below ground through its MIM when the follower woke and bled back through
+20 kohm. The gate resistor is now 4 kohm (0.07 dB more noise figure) and the
+bleed 5 kohm, and the gain settles 0.50 us after PD falls.
+
+Settling read on a mixing product
+---------------------------------
+
+With 16-cycle windows the settling extractor saw a steady 0.5 dB ripple. The
+LO-driven quad puts a product at 2 f_LO - f_RF (940 MHz) on its input, 10 MHz
+from the tone. The wake bench now demodulates over 95 cycles (100 ns), which
+hold whole cycles of 940, 950 and 960 MHz.
+
+Sequencer counted every clock edge twice
+----------------------------------------
+
+With bridge thresholds of 0.6 and 1.2 V, the adc_bridge gave X between them,
+and Verilog took both 0 to X and X to 1 as rising edges. The code was applied
+after 6 cycles. Every bridge now has in_low equal to in_high at half supply.
+
+Co-simulation stopped on a time reversal
+----------------------------------------
+
+At four of the five corners the chain and wake runs stopped with "time
+reversal in Icarus Shim VPI". ngspice rejected an analog step just after a
+clock edge that Icarus had already run past, and the Icarus shim can't run
+back. It only reports a step back of more than one Verilog time unit, so the
+sequencer now uses a 1 ns time precision (its clock period is 37 ns). The runs
+then completed at every corner.
+
+ok floated during the supply ramp
+---------------------------------
+
+Below about 0.9 V of supply, ``ok`` rose to 0.6 times vdd because nothing in
+the detector conducted. Small MIMs to vss on the detector nodes hold it below
+12 mV until the reference runs. The detector's resistor ratio is 1.18 rather
+than the square-law 1.118, because the devices run in moderate inversion, so
+``ok`` trips at 80% of the final current at tt (78 to 83% over the corners).
+
+Open against the budgets
+------------------------
+
+These are not failures of a limit at tt, and they stay open for the corner
+work.
+
+- Noise figure is 6.3 to 6.7 dB at tt against the 4.5 dB budget. The s2d
+  pair and its PMOS loads give about half of the device noise.
+- IIP3 is -7.4 dBm at tt, short of the -7 dBm stretch row and the -5 dBm
+  budget. The input-referred IIP3 at the LNA output is -0.5 dBm, so s2d
+  dominates.
+- Supply power is 29.9 mW against the 28 mW budget (the limit is 32 mW).
+- M1's current moves from 6.7 mA at ss_cold to 12.0 mA at ff_hot, because the
+  constant-gm reference scales with mobility.

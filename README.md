@@ -1,0 +1,109 @@
+# AROFE
+
+AROFE is the L-band front end of a DVB-S2 satellite tuner, built in SKY130 on
+1.8 V devices. It takes the 75 ohm cable feed from 950 to 2150 MHz and drives
+the tuner's quadrature passive mixer with a differential current. It gives at
+least 10 dB of gain, attenuates 0 to 21 dB in 3 dB steps for strong
+multiplexes, and powers down between channel scans. Its LNA has no inductor: a
+common-source cascode with resistive shunt feedback through a source follower
+sets the 75 ohm match, and a positive-feedback MIM from the follower onto the
+cascode node cancels part of the load capacitance to hold the gain flat to
+2150 MHz.
+
+```
+ 75 ohm   1 nH                       MIM           MIM                  MIM            MIM
+ source --bond wire--> rfin --[att_in]--||--[lna]--||--[att_rear]--||--[s2d]==||==> outp/outn --> quad --> IF ports
+                                 ^ step              ^ thru r3 r6 r9            ^ ib_s2d
+ clk, pd, code[2:0] --> [sequencer] <-- ok ------------------------------------ [bias] <-- pd
+                                                                                 --> ib_lna, ib_s2d
+```
+
+| Block | File | Contents |
+|---|---|---|
+| att_in | blocks/att_in.spice | 0 or 12 dB switched pi attenuator, 75 ohm |
+| lna | blocks/lna.spice | Shunt-feedback cascode LNA, PMOS source beside RL, feedback and output followers |
+| att_rear | blocks/att_rear.spice | Through path or a 3, 6 or 9 dB compensated divider into the s2d termination |
+| s2d | blocks/s2d.spice | Source-coupled pair into current-source loads with common-mode feedback |
+| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector |
+| arofe | blocks/arofe.spice | Top level with estimated wire loads |
+| sequencer | rtl/sequencer.sv | Wake-up sequencer on the 27 MHz clock |
+
+Code n attenuates by 3n dB. The input step is on for codes 4 to 7, and the
+rear attenuator takes n mod 4. After PD falls, the sequencer holds code 7 for
+8 clock cycles and until the bias reports `ok`, then applies the code and
+raises `ready` 4 cycles later.
+
+## Results
+
+All figures are from the schematics with junction areas and estimated wire
+loads, in the run `signoff run signoff/arofe.toml` of 2026-12-22 (report in
+`build/signoff/arofe/report.json`). The typical corner is tt, 1.8 V and 27 C.
+The worst case is taken over the five corners of the specification.
+
+RESULTS_TABLE
+
+Rows marked open stand in `signoff/pending` with their reasons. The corners,
+mismatch, layout, model and flow are the next steps of the work, so only the
+typical corner is closed.
+
+## Set-up and use
+
+The machine needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, the
+SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only
+a run of `signoff` whose last line is SIGNOFF PASS is signed off. On a fresh
+machine of that kind, set up and run everything with:
+
+```
+python3 -m pip install numpy pytest
+make check
+```
+
+`make check` builds the sequencer for ngspice, runs the Python tests, and runs
+`signoff run signoff/arofe.toml`, which simulates every bench at every corner
+and the planted faults.
+
+| Target | What it does |
+|---|---|
+| `make typ CODE=n` | Gain, noise figure and S11 at 950, 1550 and 2150 MHz at tt |
+| `make corners CODE=n` | The same at each corner |
+| `make wake` | Settling of the 950 MHz gain after PD falls, with the sequencer acting |
+| `make test` | The Python tests |
+| `make check` | Everything that CI runs |
+
+`make layout`, `make model`, `make sweep-gain` and `make datasheet` are not
+built yet and say so.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` around the tuner fixture
+(`benches/fixture.spice`). The fixture holds the 75 ohm source at 290 K, the
+bond wire (1 nH, 0.32 ohm), 0.2 pF of pad and ESD, the nfet quad and 50 ohm IF
+ports to 0.6 V. Gain is the differential voltage at the quad's input over half
+the source's open-circuit voltage.
+
+| Bench | What it prints |
+|---|---|
+| sparam | gain_db and s11_db at code 0, 950 to 2150 MHz |
+| noise | nf_db at code 0 from .noise |
+| steps | step_db for each adjacent code pair and frequency |
+| iip3 | iip3_dbm from two tones at 960 and 980 MHz, and the IIP3 at the LNA output and the s2d input |
+| power | power_mw at code 0 |
+| wake | settle_us, PD release to the 950 MHz gain within 0.5 dB of final |
+| chain | gain_db of a 1550 MHz tone through the whole circuit with the sequencer |
+| pdcurrent | idd_pd_ua and the current of each block in power-down |
+| stability | LNA loop phase and gain margins, codes 0 and 7, 75 ohm and open input |
+| kick | decay of a current kick into the LNA drain |
+| startup | bias start-up after a supply ramp and after PD release |
+| lnaop | LNA operating point and saturation margins |
+| switches | resistance of every attenuator switch |
+| seqsim | sequencer testbench failures and unknown outputs |
+
+The extractors in the Python package `arofe` read the raw files that the decks
+write. The wake and chain benches run the sequencer in Icarus through ngspice's
+d_cosim. The stability and kick benches are commands that cut the LNA's
+feedback node in a copy of the netlist.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan and the test that covers each
+- doc/design_notes.rst: the design failures met so far, with cause and fix
