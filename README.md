@@ -40,7 +40,25 @@ loads, in the run `signoff run signoff/arofe.toml` of 2026-12-22 (report in
 `build/signoff/arofe/report.json`). The typical corner is tt, 1.8 V and 27 C.
 The worst case is taken over the five corners of the specification.
 
-RESULTS_TABLE
+| Figure | Limit | Typical (tt) | Worst of five corners | Status |
+|---|---|---|---|---|
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 13.9 to 14.1 dB | 11.7 dB (ff_hot) | met |
+| Noise figure at code 0 | at most 7 dB | 6.3 to 6.7 dB | 8.3 dB (ff_hot) | met at tt, open at corners |
+| S11 at code 0 | at most -7 dB | -10.9 dB | -8.8 dB (ss_hot) | met |
+| Each adjacent step | 2.4 to 3.6 dB | 2.81 to 3.09 dB | 2.38 dB (ff_hot) | met at tt, open at corners |
+| Each step, 30 mismatch samples | 2.4 to 3.6 dB | 2.74 to 3.18 dB | 2.31 dB (ff_hot) | met at tt, open at corners |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -7.4 dBm | -10.3 dBm (ss_cold) | met at tt, open at corners |
+| IIP3 stretch | at least -7 dBm | -7.4 dBm | -10.3 dBm (ss_cold) | unmet, stretch |
+| Active power | at most 32 mW at tt | 29.9 mW | | met |
+| PD release to gain settled | at most 1 us | 0.5 us | 0.5 us | met |
+| Whole chain with the sequencer, 1550 MHz | at least 10 dB | 14.7 dB | 12.5 dB (ff_hot) | met |
+| LNA loop phase margin | at least 45 deg | 76 deg | 68 deg (ss_cold) | met |
+| LNA loop gain margin | at least 10 dB | 11.0 dB | 9.996 dB (ss_cold) | met at tt, open at corners |
+| Bias start-up | at most 300 ns | 78 ns | 88 ns (ss_cold) | met |
+| Power-down current at ff_hot | at most 2 uA | | 1.16 uA | met, stretch |
+| Sequencer bench failures, unknown outputs | 0 | 0, 0 | | met |
+| Model against transistors | at most 0.5 dB | | | not built |
+| Sequencer slack and routing | no negative slack, no violation | | | not built |
 
 Rows marked open stand in `signoff/pending` with their reasons. The corners,
 mismatch, layout, model and flow are the next steps of the work, so only the
