@@ -84,6 +84,13 @@ the detector conducted. Small MIMs to vss on the detector nodes hold it below
 than the square-law 1.118, because the devices run in moderate inversion, so
 ``ok`` trips at 80% of the final current at tt (78 to 83% over the corners).
 
+Kick extractor passed a dead drain
+----------------------------------
+
+The first kick extractor refused a kick only when the drain did not move at
+all, so a flat trace with rounding noise gave a ratio and passed. Its pytest
+case with a flat signal failed. The extractor now refuses a peak below 1 uV.
+
 Open against the budgets
 ------------------------
 
