@@ -24,8 +24,11 @@ class Result:
     amplitudes: np.ndarray
 
 
-def window_amplitudes(time, signal, freq, t0, cycles=16, final_windows=FINAL_WINDOWS):
-    """Return the end times and tone amplitudes of back-to-back windows of whole cycles from t0."""
+def window_amplitudes(time, signal, freq, t0, cycles=16, final_windows=FINAL_WINDOWS, hop=None):
+    """Return the end times and tone amplitudes of windows of whole cycles from t0.
+
+    The windows lie back to back, or start every `hop` seconds where it is given.
+    """
     time, signal = clean(time, signal)
     if not freq > 0 or cycles < 1 or cycles != int(cycles):
         raise ValueError("the frequency must be positive and the cycle count a positive integer")
@@ -36,19 +39,31 @@ def window_amplitudes(time, signal, freq, t0, cycles=16, final_windows=FINAL_WIN
                          f"need at least {final_windows + 1}")
     stop = t0 + count * width
     check_window(time, t0, stop)
-
-    # demodulate every window on one uniform grid
     per_window = -(-grid_count(time, t0, stop, freq) // count)
-    grid = t0 + width * np.arange(count * per_window) / per_window
-    samples = interpolate(time, signal, grid).reshape(count, per_window)
+
+    # place the window starts
+    if hop is None:
+        starts = t0 + width * np.arange(count)
+    elif not 0 < hop <= width:
+        raise ValueError("the hop must be positive and no longer than a window")
+    else:
+        starts = t0 + hop * np.arange(int(np.floor((stop - width - t0) / hop * (1 + 1e-12))) + 1)
+
+    # demodulate every window on its own uniform grid
+    grid = starts[:, None] + width * np.arange(per_window)[None, :] / per_window
+    samples = interpolate(time, signal, grid.ravel()).reshape(grid.shape)
     phasor = np.exp(-2j * np.pi * cycles * np.arange(per_window) / per_window)
     amplitudes = 2 * np.abs(samples @ phasor) / per_window
-    ends = t0 + width * np.arange(1, count + 1)
-    return ends, amplitudes
+    return starts + width, amplitudes
 
 
-def settle_time(time, signal, freq, t0, tol_db=0.5, cycles=16, floor=1e-4, final_windows=FINAL_WINDOWS):
-    """Return the time from t0 to the end of the last window outside tol_db of the final amplitude."""
+def settle_time(time, signal, freq, t0, tol_db=0.5, cycles=16, floor=1e-4, final_windows=FINAL_WINDOWS,
+                hop=None):
+    """Return the time from t0 to the end of the last window outside tol_db of the final amplitude.
+
+    The final amplitude is the median of the last back-to-back windows. With `hop`, the
+    windows that are judged start every hop seconds, so the figure moves in steps of hop.
+    """
     if final_windows < 1:
         raise ValueError("the final amplitude needs at least one window")
     ends, amplitudes = window_amplitudes(time, signal, freq, t0, cycles, final_windows)
@@ -56,6 +71,8 @@ def settle_time(time, signal, freq, t0, tol_db=0.5, cycles=16, floor=1e-4, final
     if final < floor:
         raise DeadChain(f"final amplitude {final:.3g} V is below the floor of "
                         f"{floor:.3g} V, so the chain has not settled")
+    if hop is not None:
+        ends, amplitudes = window_amplitudes(time, signal, freq, t0, cycles, final_windows, hop)
 
     with np.errstate(divide="ignore"):
         error = 20 * np.log10(amplitudes / final)
@@ -79,12 +96,14 @@ def main(argv=None):
                         help="lowest final amplitude of a live chain in V")
     parser.add_argument("--final-windows", type=int, default=FINAL_WINDOWS,
                         help="windows at the end whose median is the final amplitude")
+    parser.add_argument("--hop", type=number, default=None,
+                        help="start a judged window every HOP seconds (default: back to back)")
     parser.add_argument("--figure", default="settle_us", help="name of the printed figure")
     args = parser.parse_args(argv)
 
     time, signal = raw.load(args.raw, args.signal, "time")
     result = settle_time(time, signal, args.freq, args.t0, args.tol_db,
-                         args.cycles, args.floor, args.final_windows)
+                         args.cycles, args.floor, args.final_windows, args.hop)
     note(f"{len(result.amplitudes)} windows of {args.cycles} cycles, "
          f"final amplitude {result.final * 1e3:.4f} mV")
     print_figure(args.figure, result.settle * 1e6)

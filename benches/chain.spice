@@ -16,13 +16,13 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-* sequencer in Icarus, bridges at half supply with 100 ps edges
+* sequencer in Icarus, bridges at half the supply with 100 ps edges
 aadc [clk pd ok code2 code1 code0] [dclk dpd dok dcode2 dcode1 dcode0] tologic
-.model tologic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
+.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 aseq [dclk dpd dok dcode2 dcode1 dcode0] [dstep dr9 dr6 dr3 dthru dready] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=1p
 adac [dstep dr9 dr6 dr3 dthru dready] [step r9 r6 r3 thru ready] toanalog
-.model toanalog dac_bridge(out_low=0 out_high=1.8 t_rise=100p t_fall=100p)
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * -40 dBm tone, 7.746 mV open-circuit amplitude
 vsrc src 0 sin(0 7.746m 1550meg)

@@ -110,3 +110,37 @@ def test_final_windows_sets_the_reference():
     assert result.settle == pytest.approx(100e-9, abs=1e-9)
     with pytest.raises(ValueError):
         settle_time(time, signal, freq, 0.0, cycles=10, final_windows=0)
+
+
+@pytest.mark.parametrize("hop, expected", [(2e-9, 108e-9), (5e-9, 105e-9), (None, 100e-9)])
+def test_hop_sets_the_resolution(hop, expected):
+    # the tone doubles at 100 ns; a 10 ns window with more than 1.12 ns of the low part is outside 0.5 dB
+    freq = 1e9
+    time = np.arange(0, 300e-9, 0.02e-9)
+    amplitude = np.where(time < 100e-9, 0.5, 1.0)
+    signal = amplitude * np.sin(2 * np.pi * freq * time)
+    result = settle_time(time, signal, freq, 0.0, cycles=10, final_windows=4, hop=hop)
+    print(f"hop {hop}: {result.settle * 1e9:.3f} ns, expected {expected * 1e9:.0f} ns")
+    assert result.final == pytest.approx(1.0, rel=1e-3)
+    assert result.settle == pytest.approx(expected, abs=1e-11)
+
+
+def test_hop_on_the_command_line(cli, write_raw):
+    time = uneven_time(STOP, 20e-12, seed=7)
+    signal = envelope_signal(time, 0.05, rising)
+    path = write_raw("wake.raw", [("Transient Analysis", [("time", "time", time),
+                                                         ("outd", "voltage", signal)])])
+    expected = crossing(0.5, rising)
+    done = cli("settle", path, "--signal", "outd", "--freq", FREQ, "--t0", T0,
+               "--cycles", 95, "--final-windows", 4, "--hop", "10n")
+    assert done.returncode == 0, done.stderr
+    value, = figures(done.stdout, "settle_us")
+    print(f"95 cycles, 10 ns hop: {value} us, crossing at {expected * 1e6:.4f} us")
+    assert expected <= value * 1e-6 <= expected + 95 / FREQ + 10e-9
+
+
+@pytest.mark.parametrize("hop", [0.0, -1e-9, 20e-9])
+def test_hop_out_of_range(hop):
+    time = uneven_time(STOP, 20e-12)
+    with pytest.raises(ValueError, match="hop"):
+        settle_time(time, envelope_signal(time, 0.2, rising), FREQ, T0, hop=hop)
