@@ -27,11 +27,19 @@ def subckt_lines(text, cell):
     raise ValueError(f"no subcircuit {cell} in the netlist")
 
 
+def _model(words):
+    """Return the model or subcircuit name of an instance line's words."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return nodes[-1].lower() if nodes else ""
+
+
 def variant(text, cell, name, ports, split=None):
     """Copy `cell` as `name` with inner nets `ports` added to its port list.
 
-    `split` maps a net to (new net, instance names): on those instances the net is
+    `split` maps a net to (new net, selector): on the selected instances the net is
     renamed, so that the net is cut in two and both halves can be reached as ports.
+    The selector is a list of instance names, or a model name, which selects every
+    instance of that model on the net (an extracted netlist renumbers its devices).
     """
     lines = subckt_lines(text, cell)
     header = lines[0].split()
@@ -41,8 +49,12 @@ def variant(text, cell, name, ports, split=None):
     for line in lines[1:-1]:
         words = line.split()
         if words and split and not line.lstrip().startswith("*"):
-            for net, (new, instances) in split.items():
-                if words[0].lower() in {instance.lower() for instance in instances}:
+            for net, (new, selector) in split.items():
+                if isinstance(selector, str):
+                    chosen = _model(words) == selector.lower() and net in words[1:]
+                else:
+                    chosen = words[0].lower() in {instance.lower() for instance in selector}
+                if chosen:
                     if net not in words[1:]:
                         raise ValueError(f"{words[0]} in {cell} does not touch net {net}")
                     words = [words[0]] + [new if word == net else word for word in words[1:]]
@@ -52,8 +64,12 @@ def variant(text, cell, name, ports, split=None):
 
     # check every cut was made
     if split:
-        for net, (new, instances) in split.items():
-            for instance in instances:
+        for net, (new, selector) in split.items():
+            if isinstance(selector, str):
+                if not any(cut == net for cut, _ in renamed):
+                    raise ValueError(f"no {selector} on net {net} in {cell}")
+                continue
+            for instance in selector:
                 if (net, instance.lower()) not in renamed:
                     raise ValueError(f"no instance {instance} on net {net} in {cell}")
     inner = " ".join(body)

@@ -111,9 +111,9 @@ def main(argv=None):
     parser.parse_args(argv)
     setting = Setting()
 
-    # cut the feedback node and carry both halves to the top
+    # cut the feedback node at the feedback and positive-feedback MIMs, carry both halves to the top
     probed = probed_lna(setting.netlist.read_text(), setting.top.read_text(), "probe", ["s3", "s3_return"],
-                        {"s3": ("s3_return", ["XCF", "XC2"])})
+                        {"s3": ("s3_return", "sky130_fd_pr__cap_mim_m3_1")})
     runs = []
     for code, input_state in CASES:
         for kind, inject_v, inject_i in (("v", 1, 0), ("i", 0, 1)):

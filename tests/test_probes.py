@@ -88,6 +88,27 @@ def test_variant_splits_a_net():
     assert lines[-1] == ".ends amp_probe"
 
 
+def test_variant_splits_by_model():
+    # an extracted netlist numbers its devices, so the cut picks every cap on the net
+    extracted = """.subckt amp in out vdd vss
+X0 mid in vss vss nfet w=1 l=0.15
+X1 mid out cap w=1 l=1
+X2 out mid cap w=1 l=1
+X3 in out cap w=1 l=1
+Cw0 mid vss 1e-15
+.ends amp
+"""
+    text = variant(extracted, "amp", "amp_probe", ["mid", "mid_return"], {"mid": ("mid_return", "cap")})
+    lines = text.splitlines()
+    assert "X0 mid in vss vss nfet w=1 l=0.15" in lines
+    assert "X1 mid_return out cap w=1 l=1" in lines
+    assert "X2 out mid_return cap w=1 l=1" in lines
+    assert "X3 in out cap w=1 l=1" in lines
+    assert "Cw0 mid vss 1e-15" in lines
+    with pytest.raises(ValueError, match="no res on net mid"):
+        variant(extracted, "amp", "amp_probe", ["mid", "mid_return"], {"mid": ("mid_return", "res")})
+
+
 def test_variant_refuses_missing_net_and_instance():
     with pytest.raises(ValueError):
         variant(CELL, "amp", "amp_probe", ["nowhere"])
