@@ -2,7 +2,11 @@
 .subckt lna in out ib pd vdd vss
 
 * input coupling, 28 ohm at 950 MHz against the 75 ohm match
-XCin g1 in sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* four 27.43 um units give the capacitance of one 55 um plate
+XCina g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
+XCinb g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
+XCinc g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
+XCind g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 
 * gain stage
 * M1 at gm/Id near 9 and 8 mA keeps Cgs within the rfin budget
@@ -21,7 +25,9 @@ XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 
 XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
 
 * shunt feedback, RF through a MIM so that no DC reaches M1
-XCF fb s3 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* two 24.7 um units give the capacitance of one 35 um plate
+XCFa fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
+XCFb fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=2.69
 
 * positive feedback onto the cascode node
@@ -36,7 +42,9 @@ XM4s out sink vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10 ad=21.75 as=21.7
 XRc ib rtop vss sky130_fd_pr__res_high_po w=0.35 l=2.78
 XMrc rtop ib rmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 XM1r rmid rtop vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-XCcas ib vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* two 22.58 um units give the capacitance of one 32 um plate
+XCcasa ib vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+XCcasb ib vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
 * 4 kohm keeps the bias network off the RF input and settles the gate in 40 ns after wake-up
 XRbig rtop g1 vss sky130_fd_pr__res_high_po w=0.35 l=3.31
 
