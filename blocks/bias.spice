@@ -24,9 +24,24 @@ xm3 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16
 xm4 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * LNA bias output
-* two units for 100 uA
+* Three units less the trim sink give 100 uA at tt. M1 then stays within 6.9 to 9.3 mA
+* at every corner, where the core alone would spread it from 6 to 11.5 mA.
 xolna1 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xolna2 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xolna3 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* LNA bias trim
+* Two units feed the trim diode, and xtrr draws the diode's Vgs over R from them.
+* xtrs takes 4/3 of the diode's remainder from ib_lna. What reaches the LNA is then
+* a third of the core current plus 4/3 of Vgs over R, which no longer follows mobility.
+xotr1 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xotr2 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 30/1 runs 35 uA at tt and never less than 10 uA
+xtrd trim trim vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 10.4 kohm takes 63 uA at 0.66 V
+xtrr trim vss vss sky130_fd_pr__res_high_po w=1.41 l=44
+* 40/1 against 30/1 of the diode
+xtrs ib_lna trim vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * s2d bias output
 * two units for 100 uA
@@ -34,10 +49,12 @@ xos2d1 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 p
 xos2d2 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Power-down clamps
-* 1/0.15 pulls the gp line, seven large gates, to vdd within 30 ns
+* 1/0.15 pulls the gp line, ten large gates, to vdd within 30 ns
 xpdgp gp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum device, gn carries only the diode and a few gates
 xpdgn gn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum device, trim has only the diode and the sink gate
+xpdtr trim pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up
 * 1/0.5 pulls gp down against the diode within a few ns
