@@ -29,7 +29,7 @@ echo "rl_drop_v = $&rl_drop_v"
 let margin = abs(@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "m1 margin"
 echo "sat_margin_v = $&margin"
-let margin = abs(@m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xlna.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "m2 margin"
 echo "sat_margin_v = $&margin"
 let margin = abs(@m.xdut.xlna.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xlna.xmp.msky130_fd_pr__pfet_01v8[vdsat])

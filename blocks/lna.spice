@@ -10,19 +10,23 @@ XCind g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 
 * gain stage
 * M1 at gm/Id near 9 and 8 mA keeps Cgs within the rfin budget
-XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
-XM2 d ib cn vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
+* Fingers of 3.75 um match the replica, so the 80:1 ratio holds at every corner.
+XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
+* lvt cascode holds ib near 1.3 V, where the bias outputs at 1.71 V stay saturated
+XM2 d ib cn vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
 * RL 86 ohm carries 7 mA, 0.6 V drop
 XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
 XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
 XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
 XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
-* PMOS source beside RL, 1 mA at 10 times the bias diode
+* PMOS source beside RL, 0.9 mA at 10 times the bias diode
 XMP d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
 
 * feedback follower, body tied to source in deep n-well
-XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+* lvt lifts s3 by 0.1 V, so the sink keeps 0.3 V of margin at 1.71 V
+XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* 15 replica fingers, 1.5 mA
+XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.15 nf=15 ad=16.31 as=16.31 pd=121.2 ps=121.2
 
 * shunt feedback, RF through a MIM so that no DC reaches M1
 * two 24.7 um units give the capacitance of one 35 um plate
@@ -31,16 +35,25 @@ XCFb fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=2.69
 
 * positive feedback onto the cascode node
-XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* 0.1 pF keeps the loop gain margin above 12 dB with the input open
+XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* output follower, 2 mA
-XM4 vdd d out out sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-XM4s out sink vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=10 ad=21.75 as=21.75 pd=155.8 ps=155.8
+* output follower, body tied to source in deep n-well
+XM4 vdd d out out sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* 32 replica fingers, 3.2 mA
+XM4s out sink4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=34.8 as=34.8 pd=258.56 ps=258.56
+
+* output sink feed-forward
+* Cff drives the M4 sink from g1, which moves against out. The sink then supplies
+* much of the load current, so M4 runs near constant current and IM3 falls by 2 to 3 dB.
+XCff sink4 g1 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XRs4 sink sink4 vss sky130_fd_pr__res_high_po w=0.35 l=9.76
 
 * bias replica of the M1 and M2 stack at 1/80
-* Rc lifts ib 0.35 V above the replica gate, so M1 sees the same Vds as its replica
-XRc ib rtop vss sky130_fd_pr__res_high_po w=0.35 l=2.78
-XMrc rtop ib rmid vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* Rc lifts ib 0.4 V above the replica gate. With the lvt cascode M1 then keeps
+* 0.3 V above Vdsat at ss, which its IM3 at 1.71 V needs.
+XRc ib rtop vss sky130_fd_pr__res_high_po w=0.35 l=3.5
+XMrc rtop ib rmid vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 XM1r rmid rtop vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 * two 22.58 um units give the capacitance of one 32 um plate
 XCcasa ib vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
