@@ -2,12 +2,17 @@
 
 CODE ?= 0
 CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+CROSSINGS = x_ss_cold x_ff_hot_low_vdd x_ss_low_rc_cold x_ss_low_rc_hot x_ff_high_rc_cold x_ff_high_rc_hot
+CROSSING_BENCHES = sparam lnaop stability switches startup att_in_step
 CONFIG = signoff/arofe.toml
+CONFIGS = $(wildcard signoff/*.toml)
+DRAWN = att_in lna
 PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sequencer typ corners wake check test layout model sweep-gain datasheet clean
+.PHONY: all sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean
 
-all: sequencer
+all: sequencer gds
 
 # Sequencer for ngspice's d_cosim
 sequencer: build/sequencer.vvp
@@ -15,14 +20,24 @@ sequencer: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv tb/build_cosim.sh
 	bash tb/build_cosim.sh
 
+# Drawn blocks, from their Magic scripts
+gds: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	timeout 600 $(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@grep ": drc" build/layout/$*.log
+	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
+
 # Gain, noise figure and S11 at tt
-typ:
+typ: all
 	@# A row missed at an attenuating code is no error here, the figures are printed below
 	-signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --at code=$(CODE) --out build/typ
 	$(PYTHON) -m arofe.report build/typ/spec/sparam/tt_code_$(CODE).0/run.log build/typ/spec/noise/tt_code_$(CODE).0/run.log
 
 # The same at every corner
-corners:
+corners: all
 	@for corner in $(CORNERS); do \
 	  echo "corner $$corner, code $(CODE)"; \
 	  signoff sim $(CONFIG) sparam noise --corner $$corner --samples 0 --at code=$(CODE) --out build/corners/$$corner; \
@@ -30,18 +45,46 @@ corners:
 	done
 
 # Settling after PD falls, with the sequencer acting
-wake: sequencer
+wake: all
 	signoff sim $(CONFIG) wake --corner tt --out build/wake
 
-# Unit tests, then the whole sign-off
+# Drawn blocks checked and extracted, then the chain resimulated on them
+layout: all
+	signoff run signoff/att_in.toml
+	signoff run signoff/lna.toml
+	signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --out build/layout/typ
+	$(PYTHON) -m arofe.report build/layout/typ/spec/sparam/tt/run.log build/layout/typ/spec/noise/tt/run.log
+
+# Pictures of the drawn blocks for the documents
+layout-png: gds
+	@for block in $(DRAWN); do \
+	  klayout -zz -rd GDS=build/layout/$$block.gds -rd PNG=doc/layout_$$block.png -r layout/render.py || exit 1; \
+	  echo "wrote doc/layout_$$block.png"; \
+	done
+
+# Each block's short benches at the crossings of the ranges, outside CI
+crossings: all
+	@mkdir -p build
+	@for crossing in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 --out build/crossings/$$crossing \
+	    > build/crossings_$$crossing.log 2>&1; \
+	  grep "^row " build/crossings_$$crossing.log; \
+	done
+
+# Unit tests, then the whole sign-off of every configuration
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: sequencer test
-	signoff run $(CONFIG)
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: all test signoff
 
 # Parts of the flow not built yet
-layout model sweep-gain datasheet:
+model sweep-gain datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -78,10 +78,4 @@ XMoffr rtop pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMoffs sink pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffp pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wiring and deep n-well loads
-Cw_d d vss 40f
-Cw_s3 s3 vss 60f
-Cw_out out vss 60f
-Cw_g1 g1 vss 20f
-Cw_cn cn vss 15f
 .ends lna

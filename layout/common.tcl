@@ -1,0 +1,153 @@
+# Placement helpers for the block layouts, sizes in um
+
+# Place a generated kit device with its origin at x y, flattened into the block
+proc place {name device x y args} {
+    orient $name $device 0 $x $y {*}$args
+}
+
+# The same, flipped left to right
+proc mirror {name device x y args} {
+    orient $name $device h $x $y {*}$args
+}
+
+proc orient {name device orientation x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $def $orientation child 0 0 parent ${x}um ${y}um
+    identify $name
+    flatten -doinplace $name
+    select clear
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via1 with its metal1 and metal2 pads, centred on x y
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# Check the block with Magic's rules and report what it finds
+proc check {cell} {
+    select top cell
+    drc check
+    drc catchup
+    set count [drc listall count]
+    puts "$cell: drc $count"
+    foreach {why boxes} [drc listall why] {
+        puts "$cell: $why at [lrange $boxes 0 2]"
+    }
+}
+
+# Via2 with its metal2 and metal3 pads, centred on x y
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Local interconnect to metal1 contact, centred on x y
+proc mcon {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Source and drain strip k of a device centred on x
+proc strip {x nf k} {
+    if {$nf == 1} {
+        return [expr {$x + ($k - 0.5) * 0.44}]
+    }
+    return [expr {$x + ($k - $nf / 2.0) * 0.48}]
+}
+
+# Strap a placed MOS device: the even strips join on metal2 at y + even,
+# the odd strips at y + odd, and every gate pad joins a metal1 frame whose
+# left side stands at gate_x.
+proc straps {x y nf wf even odd} {
+    set first [strip $x $nf 0]
+    set last [strip $x $nf $nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            via1 [strip $x $nf $k] [expr {$y + $even}]
+        } else {
+            via1 [strip $x $nf $k] [expr {$y + $odd}]
+        }
+    }
+    rect metal2 [expr {$first - 0.16}] [expr {$y + $even - 0.13}] [expr {$last + 0.16}] [expr {$y + $even + 0.13}]
+    rect metal2 [expr {$first - 0.16}] [expr {$y + $odd - 0.13}] [expr {$last + 0.16}] [expr {$y + $odd + 0.13}]
+
+    # gate frame
+    set top [expr {$y + $wf / 2.0 + 0.16}]
+    set bottom [expr {$y - $wf / 2.0 - 0.16}]
+    set left [expr {$first - 0.6}]
+    set right [expr {$last - 0.24 + 0.145}]
+    if {$nf == 1} {
+        set right [expr {$x + 0.145}]
+    }
+    rect metal1 $left $top $right [expr {$top + 0.23}]
+    rect metal1 $left [expr {$bottom - 0.23}] $right $bottom
+    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.23}] [expr {$top + 0.23}]
+}
+
+# Deep n-well from x1 y1 to x2 y2, ringed by n-well with an n-tap along its
+# bottom on metal1 (tie it to vdd)
+proc isowell {x1 y1 x2 y2} {
+    rect dnwell $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y1 + 1.03}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y2 - 1.03}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x1 + 1.03}] [expr {$y2 + 0.4}]
+    rect nwell [expr {$x2 - 1.03}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    set y [expr {$y1 + 0.3}]
+    rect nsubdiff [expr {$x1 + 0.3}] [expr {$y - 0.2}] [expr {$x2 - 0.3}] [expr {$y + 0.2}]
+    rect locali [expr {$x1 + 0.34}] [expr {$y - 0.085}] [expr {$x2 - 0.34}] [expr {$y + 0.085}]
+    rect nsubdiffcont [expr {$x1 + 0.42}] [expr {$y - 0.085}] [expr {$x2 - 0.42}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 + 0.42}] [expr {$y - 0.145}] [expr {$x2 - 0.42}] [expr {$y + 0.145}]
+    rect mcon [expr {$x1 + 0.48}] [expr {$y - 0.085}] [expr {$x2 - 0.48}] [expr {$y + 0.085}]
+}
+
+# Column of equal MIM units centred on x from y0 upward, w across and l along
+# the column. The bottom plates (metal3) merge, and metal4 bridges join the top
+# plates away from the bottom plate's metal4 strip on the right.
+proc mimcolumn {prefix x y0 w l count} {
+    set pitch [expr {$l + 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$y0 + $i * $pitch}]
+        place ${prefix}$i sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+        if {$i > 0} {
+            rect metal3 [expr {$x - $w / 2.0 - 0.93}] [expr {$y - $pitch + $l / 2.0}] \
+                [expr {$x + $w / 2.0 + 0.93}] [expr {$y - $l / 2.0}]
+            rect metal4 [expr {$x - $w / 2.0}] [expr {$y - $pitch + $l / 2.0 - 0.5}] \
+                [expr {$x + $w / 2.0 - 1.5}] [expr {$y - $l / 2.0 + 0.5}]
+        }
+    }
+}
+
+# Via3 with its metal3 and metal4 pads, centred on x y
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Via1 and via2 stacked, centred on x y
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
