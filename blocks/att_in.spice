@@ -7,26 +7,30 @@ XMp1 stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XMn2 stepon stepb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp2 stepon stepb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* through switch, 8 ohm at ss_cold and 1.71 V for 0.5 dB in 75 ohm
-XMthru in stepb out vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
+* through switch, 13 ohm at ss_hot against the 15 ohm row
+* The gate is fed through 22 kohm so that it follows the signal. Driven hard, the gate ties the
+* channel capacitance to the driver, whose resistance then loads rfin and adds 0.13 dB to the NF.
+XRgate stepb gatethru vss sky130_fd_pr__res_high_po w=0.35 l=20.78
+XMthru in gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=22.04 pd=156.64 ps=156.64
 
-* pi section, 12 dB against the through path with switch resistance folded in
-* shunt legs 119 ohm: 94 ohm poly plus 25 ohm switch
-XRsh1a in sh1 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh1b in sh1 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh1c in sh1 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh1d in sh1 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XMsh1 sh1 stepon vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XRsh2a out sh2 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh2b out sh2 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh2c out sh2 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XRsh2d out sh2 vss sky130_fd_pr__res_high_po w=2.85 l=2.03
-XMsh2 sh2 stepon vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* series leg 158 ohm: 133 ohm poly plus 25 ohm switch
-XMser in stepon ser vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XRsera ser out vss sky130_fd_pr__res_high_po w=2.85 l=2.24
-XRserb ser out vss sky130_fd_pr__res_high_po w=2.85 l=2.24
-XRserc ser out vss sky130_fd_pr__res_high_po w=2.85 l=2.24
+* pi section, 12 dB against the through path
+* The section is not a matched 75 ohm pad. Its legs are set so that the switches move the
+* section's loss as much as the through switch moves the through loss over corners, and so
+* that the step moves little with the LNA's input impedance.
+* shunt leg at the pad, 122 ohm poly plus 17 ohm switch
+XRsh1a in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=3.01
+XRsh1b in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=3.01
+XMsh1 sh1 stepon vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
+* 0.28 pF raises the loss with frequency as the pad and bond wire do in the through state
+XCsh1 in sh1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+* shunt leg at the LNA, 124 ohm poly plus 14 ohm switch
+XRsh2a out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.08
+XRsh2b out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.08
+XMsh2 sh2 stepon vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32
+* series leg, 141 ohm poly plus 32 ohm switch, the switch as small as the 45 ohm row allows
+XMser in stepon ser vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XRsera ser out vss sky130_fd_pr__res_high_po w=5.73 l=3.68
+XRserb ser out vss sky130_fd_pr__res_high_po w=5.73 l=3.68
 
 * DC path for the pad in the through state, 20 kohm against 75 ohm
 XRbleed in vss vss sky130_fd_pr__res_high_po w=0.35 l=20.5

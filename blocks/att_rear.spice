@@ -1,9 +1,11 @@
 * Rear attenuator, unmatched dividers into the s2d termination
 .subckt att_rear in out thru r3 r6 r9 vdd vss
 
-* input coupling
-XCin a in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 5 kohm drains the wake-up step through the input MIM in 25 ns
+* input coupling, 5.3 pF in three units
+XCina a in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCinb a in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCinc a in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* 5 kohm drains the wake-up step through the input MIM in 27 ns
 XRbleed a vss vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 
 * gate drivers
@@ -24,23 +26,43 @@ XMp19 r9b r9 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMn29 g9 r9b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp29 g9 r9b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* through path, 8 ohm at ss_cold
-XMthru a gthru out vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5
+* switch gates through 22 kohm
+* Every switch gate is fed through its own resistor so that it follows the signal. A gate tied
+* hard to its driver turns the junction and overlap capacitance into a lossy load, which cost
+* 0.18 dB of through loss.
+XRgthru gthru gatethru vss sky130_fd_pr__res_high_po w=0.35 l=20.78
+XRg3 g3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=20.78
+XRg6 g6 gate6 vss sky130_fd_pr__res_high_po w=0.35 l=20.78
+XRg9 g9 gate9 vss sky130_fd_pr__res_high_po w=0.35 l=20.78
+XRgload thrub gateload vss sky130_fd_pr__res_high_po w=0.35 l=20.78
 
-* sections against the through path into 300 ohm, switch 25 ohm folded in
-* Each MIM across a section resistor matches its time constant to the s2d input, so the step stays flat to 2150 MHz.
-* 3 dB, 129 ohm poly
-XMs3 a g3 m3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XR3a m3 out vss sky130_fd_pr__res_high_po w=2.85 l=2.14
-XR3b m3 out vss sky130_fd_pr__res_high_po w=2.85 l=2.14
-XR3c m3 out vss sky130_fd_pr__res_high_po w=2.85 l=2.14
-XC3 out m3 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-* 6 dB, 339 ohm poly
-XMs6 a g6 m6 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XR6 m6 out vss sky130_fd_pr__res_high_po w=2.85 l=1.72
-XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
-* 9 dB, 639 ohm poly
-XMs9 a g9 m9 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XR9 m9 out vss sky130_fd_pr__res_high_po w=2.85 l=4.35
-XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* through path, 13 ohm at ss_hot against the 15 ohm row
+XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=22.04 pd=156.64 ps=156.64
+
+* sections against the through path into the s2d input
+* Each MIM across a section resistor matches its time constant to the output node with Cload
+* switched in. The poly is 5.73 um wide for matching.
+* 3 dB, 135 ohm poly plus 16 ohm switch
+XMs3 a gate3 m3 vss sky130_fd_pr__nfet_01v8 w=49 l=0.15 nf=5 ad=14.21 as=14.21 pd=100.9 ps=100.9
+XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.47
+XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.47
+XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=21.58 l=21.58
+XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=21.58 l=21.58
+* 6 dB, 300 ohm poly plus 22 ohm switch
+XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=3 ad=9.86 as=9.86 pd=69.74 ps=69.74
+XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=4.01
+XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=17.96 l=17.96
+* 9 dB, 531 ohm poly plus 32 ohm switch, as small as the 45 ohm row allows to follow the LNA's output resistance
+XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=8.08
+XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73
+
+* section load
+* Cload, 0.38 pF of MIM, is switched in whenever the through path is off. It swamps the gate
+* capacitance at the s2d input, so the compensation MIMs track their load over corners.
+* The through path never sees it.
+XCload out x sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
+XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+* 11 kohm holds x at ground in the through state
+XRload x vss vss sky130_fd_pr__res_high_po w=0.35 l=10.02
 .ends att_rear
