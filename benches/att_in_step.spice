@@ -13,7 +13,7 @@ vlop lop 0 {vdd}
 vlon lon 0 0
 xfix src rfin quadp quadn lop lon 0 fixture
 
-* input step between the pad and the LNA, biased as in the chain
+* input step between the pad and the LNA, the LNA biased as in the chain
 * The LNA's output load moves the step by under 0.01 dB, so only its wire load is kept.
 xatt_in rfin lna_in step vdd 0 att_in
 xlna lna_in lna_out ib_lna pd vdd 0 lna
