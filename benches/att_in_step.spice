@@ -1,5 +1,7 @@
 AROFE input step at the LNA input
 .include $ROOT/benches/fixture.spice
+.include $ROOT/blocks/lna.spice
+.include $ROOT/blocks/bias.spice
 .param instep=0
 
 * supply and controls
