@@ -88,10 +88,17 @@ def margins(freq, gain):
         notes.append(f"unity crossing at {crossing / 1e9:.3f} GHz, phase {crossing_phase:.1f} deg")
 
     below = np.nonzero(phase <= -180)[0]
-    if len(below):
+    if len(below) and below[0] > 0:
+        # interpolate the log magnitude to where the phase crosses -180 deg
         index = below[0]
-        gain_margin = -20 * np.log10(magnitude[index])
-        notes.append(f"phase reaches -180 deg at {freq[index] / 1e9:.3f} GHz")
+        fraction = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+        level = np.log10(magnitude[index - 1]) + fraction * (np.log10(magnitude[index]) - np.log10(magnitude[index - 1]))
+        gain_margin = -20 * level
+        crossing = freq[index - 1] * (freq[index] / freq[index - 1]) ** fraction
+        notes.append(f"phase reaches -180 deg at {crossing / 1e9:.3f} GHz")
+    elif len(below):
+        gain_margin = -20 * np.log10(magnitude[0])
+        notes.append(f"phase is already at -180 deg at {freq[0] / 1e9:.3f} GHz")
     else:
         index = int(np.argmin(phase))
         gain_margin = -20 * np.log10(magnitude[index])

@@ -66,6 +66,17 @@ def test_margins_of_two_pole_loop():
     assert gain_margin > 0
 
 
+def test_gain_margin_between_grid_points():
+    # three equal poles cross -180 deg at sqrt(3) times the pole, where |T| is A/8;
+    # 40 points a decade as in the bench, so the crossing falls between points
+    freq = np.logspace(6, 11, 201)
+    for dc_gain in (2.0, 0.5):
+        gain = dc_gain / (1 + 1j * freq / 1e8) ** 3
+        _, gain_margin, notes = margins(freq, gain)
+        print(f"A = {dc_gain}: gain margin {gain_margin:.3f} dB; {notes[-1]}")
+        assert gain_margin == pytest.approx(20 * np.log10(8 / dc_gain), abs=0.02)
+
+
 def test_margins_under_0_db_report_180():
     freq = np.logspace(6, 11, 100)
     phase_margin, _, notes = margins(freq, 0.5 / (1 + 1j * freq / 1e9))
