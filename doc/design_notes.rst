@@ -91,6 +91,78 @@ The first kick extractor refused a kick only when the drain did not move at
 all, so a flat trace with rounding noise gave a ratio and passed. Its pytest
 case with a flat signal failed. The extractor now refuses a peak below 1 uV.
 
+Mirror ratio drifted with the finger width
+------------------------------------------
+
+M1 was drawn in 10 um fingers and its replica in one 3.75 um finger. The two
+widths fall in different bins of the kit's model, so M1's current over the
+reference current ran from 83 to 104 over the corners instead of 80. M1 and
+M2 now use 80 fingers of 3.75 um, the replica's width, and the ratio stays
+between 79.5 and 84.
+
+A Vgs over R reference ran out of supply
+----------------------------------------
+
+The first repair for M1's current spread was a Vgs/R loop with a PMOS diode
+at L = 1.5 um on top of an NMOS Vgs. At 1.71 V the stack does not fit, and the
+loop settled with its gate node stuck at vdd. It was replaced by a trim in the
+bias block: a diode with a resistor across it, fed from the constant-gm core,
+whose 4/3 mirror is taken from ``ib_lna``. M1 then stays between 6.9 and 9.3 mA
+at the five corners (``lnaop``).
+
+Follower sinks limited IIP3 at the slow corners
+-----------------------------------------------
+
+Longer sink devices (L of 0.3 and 0.5 um) and wider followers did not raise
+the LNA's IIP3, because the distortion came from M4's signal current, not from
+the sink's output conductance. The M4 sink's gate is now driven from g1, which
+moves against ``out``, through a 15 um MIM and 10 kohm. The sink then carries
+much of the load current, which gives 2 to 3 dB of IIP3 and lowers the noise
+figure by 0.2 to 0.3 dB. The followers and the cascode are nfet_01v8_lvt, so
+the sinks keep at least 0.17 V above Vdsat under mismatch at 1.71 V.
+
+M1 close to its Vdsat at ss
+---------------------------
+
+Raising Rc first lifted ``ib`` to 1.41 V, which left the bias PMOS outputs
+0.07 V above Vdsat at ss_hot and slowed the bias start-up to 171 ns. With the
+lvt cascode, Rc of 3.5 um keeps M1 0.3 V above Vdsat at ss and ``ib`` near
+1.3 V, and the start-up takes 118 ns at worst.
+
+Gain margin with the new M1
+---------------------------
+
+With the 80-finger M1, C2 of 8.7 um left 10.2 dB of gain margin at ss_cold with
+the input open. C2 is now 7 um (0.1 pF), which gives 12.3 dB.
+
+Layout: the cascode node shorted to vss
+---------------------------------------
+
+The first LVS of the LNA merged ``cn`` and ``g1`` into vss. The metal2 risers
+that tie M1's source bar to the vss rail had been drawn up to the sink rows,
+across both cascode bars. They now stop at M1's source bar. The two halves of
+M1 and M2, split around their replicas, also needed a metal2 bridge for
+``cn`` under the replica, or netgen saw two cascode nets.
+
+Layout: dummy resistors on the input bus
+----------------------------------------
+
+The first att_in layout put vias on the dummy resistors at the ends of the pi
+row like on the others, and the ``in`` bus ran over the left dummy. Since the
+dummies are tied to their guard rings, ``in`` was shorted to the substrate.
+Dummies now get no vias.
+
+Benches that named devices failed on the extraction
+---------------------------------------------------
+
+An extracted netlist numbers its devices and splits each finger into a device
+of its own, so the operating-point bench, which probed ``xm1`` and the like,
+and the stability bench, which cut s3 at instances named ``XCF`` and ``XC2``,
+could not run on the drawn LNA. The operating-point bench now finds each
+device group by its model, gate and channel nets and sums or takes the worst
+over the fingers, and the stability bench cuts s3 at every MIM on it. The
+internal nets that the benches use are labelled in the layout.
+
 Open against the budgets
 ------------------------
 
