@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan of the front end was reviewed before design, and again once the first
-circuits existed. Each finding below broke the plan with a concrete case. The
-table gives the case, its severity, the fix, and the bench or run that covers
-it. Rows that name a corner other than tt are covered by that bench at every
-corner of the sign-off configuration, but only the typical corner is closed so
-far (see the open items in ``signoff/pending``).
+circuits existed (S1, S2), and once more after the first landing at the
+typical corner (C1 to C7). Each finding below broke the design with a concrete
+case. The table gives the case, its severity, the fix, and the bench or run
+that covers it. Every bench named here runs at all five corners of the
+sign-off configuration unless its row says otherwise, and what is still open
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,8 @@ far (see the open items in ``signoff/pending``).
      - Switches sized for 1.8 V of overdrive are 1.5 times too resistive at
        ss_cold.
      - minor
-     - Switches are sized at ss_cold and 1.71 V.
+     - Switches are sized at ss_hot, where mobility at 85 C makes them 1.35
+       times more resistive than at ss_cold.
      - ``switches`` rows ``switch_through`` and ``switch_section``
    * - S1
      - Nothing sets the DC level of the s2d drains. With current-source loads
@@ -94,6 +96,77 @@ far (see the open items in ``signoff/pending``).
        25 ohm and IIP3 at 50 ohm.
      - row ``gain_low_if`` (``sparam`` with 25 ohm IF ports), ``iip3`` at
        50 ohm
+   * - C1
+     - The noise figure was 7.0 to 7.2 dB at ss_hot and 7.7 to 8.3 dB at
+       ff_hot. At ff_hot the s2d made half of the added noise, its PMOS
+       loads a fifth, on a fifth of the supply current.
+     - serious
+     - The s2d's PMOS pair now takes the input through MIMs, so the loads
+       add transconductance on the same current instead of noise, and the
+       drains are loaded by resistors to a decoupled common mode. The LNA's
+       output sink is driven from g1, which takes 0.2 to 0.3 dB off the noise
+       figure, and the attenuator switch gates are fed through 22 kohm.
+     - ``nf`` at every corner, LNA and att_in extracted
+   * - C2
+     - IIP3 was -10.3 dBm at ss_cold. At ss_hot the LNA's followers dropped a
+       whole Vgs from a 0.94 V drain and their sinks kept 0.05 V above Vdsat,
+       so the LNA's own share fell to -7.7 dBm and a sink left saturation
+       under mismatch.
+     - serious
+     - The followers and the cascode are nfet_01v8_lvt, Rc keeps M1 0.3 V
+       above Vdsat at ss, and the output sink's gate is driven against the
+       output. The s2d's resistive loads keep the signal current off the
+       quad's switches.
+     - ``iip3``, ``iip3_lna_share``, ``iip3_rear_share`` and
+       ``saturation_margin_mismatch`` at every corner
+   * - C3
+     - The 3 to 4 step spread 0.56 dB across the band at ff_hot and held most
+       of the mismatch spread. Measured alone, the 12 dB input step was flat
+       within 0.1 dB, so the slope came from the rear 9 dB section, whose
+       compensation MIM and the s2d gate capacitance move in opposite
+       directions over the corners.
+     - serious
+     - A MIM switched onto the rear output whenever the through path is off
+       makes the section's load track its compensation MIMs. The input pi is
+       deliberately unmatched, so its switches move its loss as the through
+       switch moves the through loss, and a MIM across its pad-side shunt leg
+       removes the remaining slope. The rear sections were set again against
+       the new s2d input.
+     - ``step`` and ``step_mismatch`` at every corner, ``att_in_step`` on
+       att_in alone (extracted)
+   * - C4
+     - M1 ran 6.7 mA at ss_cold and 12.0 mA at ff_hot, because the
+       constant-gm current follows mobility and the poly.
+     - minor
+     - ``ib_lna`` is three core units less a 4/3 mirror of a diode with a
+       resistor across it, which takes out the rise with temperature and
+       mobility. M1 and M2 use fingers of the replica's width, which holds
+       the 80 to 1 ratio.
+     - ``lna_m1_current`` at every corner
+   * - C5
+     - The wake and chain benches bridged the sequencer at a fixed 1.8 V and
+       0.9 V, and the settling figure moved in 100 ns steps.
+     - minor
+     - The bridges follow the corner's supply, and the settling extractor
+       judges a 100 ns window every 10 ns.
+     - ``wake`` and ``function`` at every corner
+   * - C6
+     - The LNA loop's gain margin was 9.996 dB at ss_cold with the input open,
+       met by rounding only, and the figure was read off the sweep's grid.
+     - minor
+     - C2 is 7 um (0.1 pF), and the margin is interpolated to the -180 deg
+       crossing.
+     - ``lna_gain_margin`` at every corner
+   * - C7
+     - M3 and M4 tie their bodies to their sources, ideal wire loads sat in
+       the drawn blocks, and three MIMs exceeded the generator's 30 um.
+     - serious
+     - M3 and M4 sit in their own p-wells in one deep n-well with an n-well
+       split between them and an n-tap ring to vdd. The wire loads left
+       att_in and the LNA, whose extractions carry the real ones, and every
+       MIM is a set of units of at most 30 um.
+     - ``lvs`` and ``drc`` of att_in and the LNA, and every row of the chain
+       on their extractions
 
 With 25 ohm IF ports the gain at code 0 and tt is 12.5 to 12.8 dB, against
 13.9 to 14.1 dB at 50 ohm (``signoff sim signoff/arofe.toml sparam --corner
