@@ -2,37 +2,84 @@
 .subckt s2d in outp outn ib pd vdd vss
 
 * input coupling and termination
-XCin ga in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 5 pF as three units, the MIM generator stops at 30 um
+XCin1 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCin2 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCin3 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * 300 ohm termination sets the rear divider ratios, same poly as the sections
 XRTa ga vb vss sky130_fd_pr__res_high_po w=2.85 l=4.00
 XRTb ga vb vss sky130_fd_pr__res_high_po w=2.85 l=4.00
 
-* source-coupled pair, 1.75 mA a side at gm/Id near 9
-XMa dn ga tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-XMb dp vb tail vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
-XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* tail, 35 times the bias diode
-XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.3 nf=40 ad=116 as=116 pd=823.2 ps=823.2
+* NMOS pair, 1.8 mA a side at gm/Id near 10
+XMa dn ga tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XMb dp vb tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* tail, 40 times the bias diode
+XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=460 l=0.3 nf=46 ad=133.4 as=133.4 pd=946.7 ps=946.7
 
-* current-source loads, common mode set through Rcm from both drains
-XMla dn vcm vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
-XMlb dp vcm vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=617.4 ps=617.4
-XRcma dn vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.76
-XRcmb dp vcm vss sky130_fd_pr__res_high_po w=0.35 l=9.76
+* PMOS pair on the same current
+* XMla takes the input through MIMs and XMlb's gate is bypassed, so the loads add
+* transconductance instead of noise. The pair's sources share sp, which keeps the
+* drive balanced and the common-mode current into the quad small.
+* gm/Id near 9, the gate adds about 0.2 pF to the input
+XMla dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
+XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
+* 68 ohm lets sp follow the input at a drop near 0.25 V
+XRtop1 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRtop2 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRtop3 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRtop4 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+* 3.6 pF each, large against the 0.2 pF gate
+XCpa1 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpa2 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpb1 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpb2 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* differential load and common-mode feedback
+* 143 ohm a side from each drain to vcm sets the gain. It also keeps most of the
+* signal current off the quad's switches, whose resistance bends with the swing.
+XRcma1 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcma2 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcma3 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcmb1 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcmb2 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcmb3 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+* 7 pF holds vcm at RF ground. Without it the common-mode part of the
+* single-ended drive swings both drains and costs 2 dB of IIP3 at ss_cold.
+XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The PMOS gates sit 22% under the drains' common mode, which lifts the drains
+* and gives the NMOS pair its headroom at ss_hot. XMsh opens the divider in power-down.
+XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=22
+XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=80
+XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 11 kohm is a compromise. Longer feeds hold the gates near vdd for 0.5 us
+* after power-down and delay the wake-up, shorter ones load the termination.
+XRga gpa gc vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRgb gpb gc vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * output coupling into the quad
-XCop outp dp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCon outn dn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCop1 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCop2 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCop3 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon1 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon2 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon3 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * tail bias
 XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=11.43 l=0.3 ad=3.31 as=3.31 pd=23.44 ps=23.44
-XMc pb ib vss vss sky130_fd_pr__nfet_01v8 w=11.43 l=0.3 ad=3.31 as=3.31 pd=23.44 ps=23.44
-XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
-XMpc vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+* half the diode current is enough for the gate bias
+XMc pb ib vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.3 ad=1.66 as=1.66 pd=12.02 ps=12.02
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMpc vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * gate bias, replica of one pair device over the tail voltage
-XMra vb vb xr vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.15 ad=1.65 as=1.65 pd=11.98 ps=11.98
-XRb xr vss vss sky130_fd_pr__res_high_po w=0.35 l=2.25
+XMra vb vb xr vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.15 ad=0.66 as=0.66 pd=5.14 ps=5.14
+* 10 kohm holds the tail 0.1 V clear of triode at ss_cold
+XRb xr vss vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * power-down clamps
 XMpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
