@@ -51,9 +51,9 @@ XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* The PMOS gates sit 22% under the drains' common mode, which lifts the drains
+* The PMOS gates sit 29% under the drains' common mode, which lifts the drains
 * and gives the NMOS pair its headroom at ss_hot. XMsh opens the divider in power-down.
-XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=22
+XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=32
 XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=80
 XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 11 kohm is a compromise. Longer feeds hold the gates near vdd for 0.5 us
