@@ -22,9 +22,9 @@ XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=460 l=0.3 nf=46 ad=133.4 as=133.4 
 * XMla takes the input through MIMs and XMlb's gate is bypassed, so the loads add
 * transconductance instead of noise. The pair's sources share sp, which keeps the
 * drive balanced and the common-mode current into the quad small.
-* gm/Id near 9, the gate adds about 0.2 pF to the input
-XMla dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
-XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=69.6 as=69.6 pd=493.9 ps=493.9
+* gm/Id near 8, the gate adds about 0.2 pF to the input
+XMla dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 * 68 ohm lets sp follow the input at a drop near 0.25 V
 XRtop1 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 XRtop2 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
@@ -46,20 +46,20 @@ XRcmb1 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 XRcmb2 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 XRcmb3 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
 * 7 pF holds vcm at RF ground. Without it the common-mode part of the
-* single-ended drive swings both drains and costs 2 dB of IIP3 at ss_cold.
+* single-ended drive swings both drains and costs about 2 dB of IIP3 at ss_cold.
 XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* The PMOS gates sit 29% under the drains' common mode, which lifts the drains
+* The PMOS gates sit 31% under the drains' common mode, which lifts the drains
 * and gives the NMOS pair its headroom at ss_hot. XMsh opens the divider in power-down.
-XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=32
+XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=36
 XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=80
 XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 11 kohm is a compromise. Longer feeds hold the gates near vdd for 0.5 us
+* 7 kohm is a compromise. Longer feeds hold the gates near vdd for too long
 * after power-down and delay the wake-up, shorter ones load the termination.
-XRga gpa gc vss sky130_fd_pr__res_high_po w=0.35 l=10
-XRgb gpb gc vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRga gpa gc vss sky130_fd_pr__res_high_po w=0.35 l=6
+XRgb gpb gc vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * output coupling into the quad
 XCop1 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
