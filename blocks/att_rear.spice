@@ -42,29 +42,31 @@ XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=2
 * sections against the through path into the s2d input
 * Each MIM across a section resistor matches its time constant to the output node with Cload
 * switched in. The poly is 5.73 um wide for matching.
-* 3 dB, 135 ohm poly plus 15 ohm switch
-XMs3 a gate3 m3 vss sky130_fd_pr__nfet_01v8 w=49 l=0.15 nf=5 ad=14.21 as=14.21 pd=100.9 ps=100.9
-XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.47
-XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.47
-XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=21.58 l=21.58
-XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=21.58 l=21.58
-* 6 dB, 300 ohm poly plus 22 ohm switch
-XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=3 ad=9.86 as=9.86 pd=69.74 ps=69.74
-XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=4.01
-XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=17.96 l=17.96
-* 9 dB, 531 ohm poly plus 32 ohm switch
-* The smallest switch that the 45 ohm row allows, so that its resistance follows the LNA's
-* output resistance over corners.
-XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=8.08
-XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=12.73 l=12.73
+* In the band the MIMs carry most of the section current, so the capacitor ratios set the steps
+* more than the poly does. Poly, MIMs and switch widths were fitted together against the s2d
+* input at all five corners, because each switch's spread partly cancels the LNA's output
+* resistance.
+* 3 dB, 123 ohm poly, 3.4 pF
+XMs3 a gate3 m3 vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=5 ad=16.24 as=16.24 pd=114.9 ps=114.9
+XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.07
+XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.07
+XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94
+XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94
+* 6 dB, 257 ohm poly, 1.1 pF
+XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=3 ad=10.73 as=10.73 pd=75.74 ps=75.74
+XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.26
+XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
+* 9 dB, 479 ohm poly, 0.55 pF
+XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
+XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=7.17
+XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.35 l=16.35
 
 * section load
-* Cload, 0.38 pF of MIM, is switched in whenever the through path is off. It outweighs the gate
-* capacitance at the s2d input, so the compensation MIMs track their load over corners. In the
-* through state only the off switch's junction loads it.
-XCload out x sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+* Cload, 0.58 pF of MIM, is switched in whenever the through path is off. The s2d input adds
+* 0.36 to 0.53 pF over corners and band, which no MIM tracks, so Cload is kept the larger part
+* of the section load. In the through state only the off switch's junction loads it.
+XCload out x sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
+XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=6 ad=18.85 as=18.85 pd=133.48 ps=133.48
 * 11 kohm holds x at ground in the through state
 XRload x vss vss sky130_fd_pr__res_high_po w=0.35 l=10.02
 .ends att_rear
