@@ -20,12 +20,13 @@ xr1 src vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 
 * PMOS mirror
 * 40/1.5 unit carries 50 uA. L of 1.5 keeps each output within 1.5% from 0.4 to 1.1 V at 1.71 V.
+* ib_lna sits near 1.3 V, so its outputs have the least margin, 0.08 V at ss with low poly at 85 C.
 xm3 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm4 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * LNA bias output
-* Three units less the trim sink give 100 uA at tt. M1 then stays within 6.9 to 9.3 mA
-* at every corner, where the core alone would spread it from 6 to 11.5 mA.
+* Three units less the trim sink give 100 uA at tt. M1 then stays within 6.7 to 9.6 mA
+* at the five corners, where the core alone would spread it from 6 to 11.5 mA.
 xolna1 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xolna2 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xolna3 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

@@ -35,7 +35,7 @@ XCFb fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=2.69
 
 * positive feedback onto the cascode node
-* 0.1 pF keeps the loop gain margin above 12 dB with the input open
+* 0.1 pF keeps the loop gain margin above 11.5 dB with the input open
 XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output follower, body tied to source in deep n-well
