@@ -8,6 +8,7 @@ CONFIG = signoff/arofe.toml
 CONFIGS = $(wildcard signoff/*.toml)
 DRAWN = att_in lna
 PYTHON ?= python3
+JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean
@@ -66,9 +67,9 @@ layout-png: gds
 crossings: all
 	@mkdir -p build
 	@for crossing in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 --out build/crossings/$$crossing \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j $(JOBS) --out build/crossings/$$crossing \
 	    > build/crossings_$$crossing.log 2>&1; \
-	  grep "^row " build/crossings_$$crossing.log; \
+	  grep -v "^Not a sign-off" build/crossings_$$crossing.log; \
 	done
 
 # Unit tests, then the whole sign-off of every configuration

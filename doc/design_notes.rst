@@ -135,6 +135,80 @@ Gain margin with the new M1
 With the 80-finger M1, C2 of 8.7 um left 10.2 dB of gain margin at ss_cold with
 the input open. C2 is now 7 um (0.1 pF), which gives 12.3 dB.
 
+The driven PMOS pushed common-mode current into the quad
+--------------------------------------------------------
+
+With the s2d's PMOS loads turned into a pair whose gate takes the input, and
+both PMOS sources tied to vdd, the driven device put half of its signal current
+into the quad as common mode, where the switches turned it into differential
+distortion (IIP3 -11.2 dBm at ss_cold). The PMOS sources now share a node fed
+through 68 ohm, which balances the drive.
+
+The s2d drains' common mode moved at RF
+---------------------------------------
+
+The common-mode part of the single-ended drive swung both drains, because the
+load centre tap only fed the PMOS gates. A 7 pF MIM from the tap to vss holds it
+at RF ground and gives about 2 dB of IIP3 at ss_cold.
+
+The s2d pair ran short of headroom at ss_hot
+--------------------------------------------
+
+With the PMOS gates at the drains' common mode, the drains sat low and the NMOS
+pair kept 0.11 to 0.16 V above Vdsat at ss_hot. A res_high_po divider now sets
+the gates 31% below the common mode, opened by an nfet in power-down so that it
+draws nothing there, and the pair keeps 0.23 V.
+
+Wake-up slowed by the s2d gate feed
+-----------------------------------
+
+After power-down the PMOS gates start at vdd and were held there by a 40 kohm
+feed into 3.8 pF, while the tail pulled the drains to 0 V, so the gain settled
+in 0.7 us at the ss corners. The feed is now 7 kohm, and the wake-up takes
+0.5 to 0.6 us again.
+
+The input step spread over the corners
+--------------------------------------
+
+The through switch's 7.7 to 16.7 ohm swing moved the through loss by 0.5 dB,
+while the matched pi section cancelled its own switch drift, so the 12 dB step
+spread from 11.71 to 12.34 dB. The pi is now deliberately unmatched: large
+shunt switches and a series switch at the 45 ohm row make its loss move with
+the through switch, and a 0.28 pF MIM across the pad-side shunt leg removes the
+remaining slope.
+
+The rear 9 dB section was under-compensated at ff
+-------------------------------------------------
+
+Measured alone, the input step was flat within 0.1 dB, so the 0.56 dB slope of
+the 3 to 4 step came from the rear 9 dB section. Its compensation MIM moves
+with the capacitor corner while the s2d gate capacitance moves the other way.
+A MIM switched onto the rear output whenever the through path is off makes
+the section's load mostly MIM, so it tracks the compensation.
+
+Switches sized at the wrong corner
+----------------------------------
+
+The switches had been sized at ss_cold, but mobility at 85 C makes them 1.35
+times more resistive at ss_hot, which failed the switch rows. They are sized at
+ss_hot now.
+
+Hard-driven switch gates loaded the signal
+------------------------------------------
+
+A minimum inverter holding a switch gate turns the channel and junction
+capacitance into a resistive load, which cost 0.13 dB of noise figure at rfin
+and 0.18 dB of rear through loss. Each gate is fed through 22 kohm.
+
+The blocks redesigned in parallel broke the steps
+-------------------------------------------------
+
+The LNA, the s2d and the attenuators were each repaired against the others'
+old versions. Together every row held except the steps: the new s2d input
+(about 340 fF against 185 fF) made the 9 dB rear section give about 10 dB, so
+the 3 to 4 step fell to 1.5 to 2.1 dB. The rear sections and their
+compensation and load MIMs were set again against the combined chain.
+
 Layout: the cascode node shorted to vss
 ---------------------------------------
 

@@ -20,11 +20,11 @@ cascode node cancels part of the load capacitance to hold the gain flat to
 
 | Block | File | Contents |
 |---|---|---|
-| att_in | blocks/att_in.spice | 0 or 12 dB switched pi attenuator, 75 ohm |
-| lna | blocks/lna.spice | Shunt-feedback cascode LNA, PMOS source beside RL, feedback and output followers |
-| att_rear | blocks/att_rear.spice | Through path or a 3, 6 or 9 dB compensated divider into the s2d termination |
-| s2d | blocks/s2d.spice | Source-coupled pair into current-source loads with common-mode feedback |
-| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector |
+| att_in | blocks/att_in.spice, layout/att_in.tcl | 0 or 12 dB switched pi attenuator, drawn. The pi is unmatched so that its switches track the through switch over corners |
+| lna | blocks/lna.spice, layout/lna.tcl | Shunt-feedback cascode LNA, drawn. M1 is an 80-finger mirror of its replica, the cascode and both followers are lvt, the followers sit in isolated p-wells, and the output sink is driven from the gate |
+| att_rear | blocks/att_rear.spice | Through path or a 3, 6 or 9 dB compensated divider into the s2d input, with a MIM switched in when the through path is off |
+| s2d | blocks/s2d.spice | NMOS pair and a PMOS pair on the same current, the PMOS gate driven through MIMs, resistive loads to a decoupled common mode |
+| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector, and a trim that flattens the LNA's current over temperature and mobility |
 | arofe | blocks/arofe.spice | Top level with estimated wire loads |
 | sequencer | rtl/sequencer.sv | Wake-up sequencer on the 27 MHz clock |
 
@@ -76,20 +76,26 @@ python3 -m pip install numpy pytest
 make check
 ```
 
-`make check` builds the sequencer for ngspice, runs the Python tests, and runs
-`signoff run signoff/arofe.toml`, which simulates every bench at every corner
-and the planted faults.
+`make check` builds the sequencer for ngspice, draws att_in and the LNA with
+Magic, runs the Python tests, and runs `signoff run` on every configuration in
+`signoff/`: `arofe.toml` simulates every bench at every corner with att_in and
+the LNA extracted, and `att_in.toml` and `lna.toml` check and extract the drawn
+blocks (DRC in KLayout and Magic, LVS in netgen) against a row of their own.
+The planted faults run with them.
 
 | Target | What it does |
 |---|---|
 | `make typ CODE=n` | Gain, noise figure and S11 at 950, 1550 and 2150 MHz at tt |
 | `make corners CODE=n` | The same at each corner |
 | `make wake` | Settling of the 950 MHz gain after PD falls, with the sequencer acting |
+| `make layout` | Draws att_in and the LNA, runs their sign-off (DRC, LVS, extraction) and prints the tt figures of the chain on the extractions |
+| `make layout-png` | Pictures of the drawn blocks in doc/ |
+| `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
 | `make test` | The Python tests |
 | `make check` | Everything that CI runs |
 
-`make layout`, `make model`, `make sweep-gain` and `make datasheet` are not
-built yet and say so.
+`make model`, `make sweep-gain` and `make datasheet` are not built yet and say
+so.
 
 ## Benches
 
@@ -112,16 +118,34 @@ the source's open-circuit voltage.
 | stability | LNA loop phase and gain margins, codes 0 and 7, 75 ohm and open input |
 | kick | decay of a current kick into the LNA drain |
 | startup | bias start-up after a supply ramp and after PD release |
-| lnaop | LNA operating point and saturation margins |
+| lnaop | LNA operating point and saturation margins, devices found by their nets |
+| lna_gain | the LNA's own gain between its neighbours (signoff/lna.toml) |
+| att_in_step | the 12 dB input step at the LNA input (signoff/att_in.toml) |
 | switches | resistance of every attenuator switch |
 | seqsim | sequencer testbench failures and unknown outputs |
 
 The extractors in the Python package `arofe` read the raw files that the decks
 write. The wake and chain benches run the sequencer in Icarus through ngspice's
 d_cosim. The stability and kick benches are commands that cut the LNA's
-feedback node in a copy of the netlist.
+feedback node in a copy of the netlist under test, at every MIM on it. The
+operating-point bench finds each device group by its model, gate and channel
+nets (benches/lnaop.devices), so it reads the extracted fingers as well as the
+schematic devices.
+
+## Layout
+
+att_in and the LNA are drawn by the Magic scripts in `layout/`, which place the
+kit's generated devices and join them with short straps (`make gds` writes
+build/layout/). The pi legs are unit res_high_po segments in one row with
+dummies, M1 and M2 are split around their replicas in the same row, the
+followers sit in their own p-wells in one deep n-well, and every MIM is a unit
+of at most 30 um. The pictures are doc/layout_att_in.png and
+doc/layout_lna.png (`make layout-png`). A planted fault, the contact of M1's
+gate moved onto its drain net (tests/faults/lna_gate_on_drain.patch), must
+fail the LNA's LVS.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan and the test that covers each
 - doc/design_notes.rst: the design failures met so far, with cause and fix
+- doc/crossings.rst: the block benches at the crossings of the ranges
