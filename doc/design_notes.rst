@@ -240,14 +240,15 @@ internal nets that the benches use are labelled in the layout.
 Open against the budgets
 ------------------------
 
-These are not failures of a limit at tt, and they stay open for the corner
-work.
+These are not failures of a limit, and they stay in ``signoff/pending``.
+Figures are from ``signoff run signoff/arofe.toml`` of 2026-12-23 with att_in
+and the LNA extracted.
 
-- Noise figure is 6.3 to 6.7 dB at tt against the 4.5 dB budget. The s2d
-  pair and its PMOS loads give about half of the device noise.
-- IIP3 is -7.4 dBm at tt, short of the -7 dBm stretch row and the -5 dBm
-  budget. The input-referred IIP3 at the LNA output is -0.5 dBm, so s2d
-  dominates.
-- Supply power is 29.9 mW against the 28 mW budget (the limit is 32 mW).
-- M1's current moves from 6.7 mA at ss_cold to 12.0 mA at ff_hot, because the
-  constant-gm reference scales with mobility.
+- Noise figure is 4.8 to 5.2 dB at tt against the 4.5 dB budget (6.3 dB at
+  worst, within 7 dB). The LNA now makes about half of the added noise.
+- S11 is -7.6 dB at worst at tt and -7.04 dB at ff_cold, against budgets of
+  -10 and -8 dB. The wider through switch of att_in, the LNA's feed-forward
+  MIM and the extracted wiring all add capacitance at rfin.
+- Supply power is 30.6 mW against the 28 mW budget (the limit is 32 mW).
+- The IIP3 shares at the LNA output and the s2d input miss the +1 dBm budget
+  at ss_hot only, by 0.2 and 0.5 dB.

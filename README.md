@@ -35,34 +35,54 @@ raises `ready` 4 cycles later.
 
 ## Results
 
-All figures are from the schematics with junction areas and estimated wire
-loads, in the run `signoff run signoff/arofe.toml` of 2026-12-22 (report in
-`build/signoff/arofe/report.json`). The typical corner is tt, 1.8 V and 27 C.
-The worst case is taken over the five corners of the specification.
+The figures are from `signoff run signoff/arofe.toml` of 2026-12-23 on this
+design, with att_in and the LNA simulated from their extracted layouts and the
+other blocks from their schematics with junction areas and estimated wire
+loads. The typical corner is tt, 1.8 V and 27 C, and the worst case is taken
+over the five corners of the specification. `signoff/att_in.toml` and
+`signoff/lna.toml` pass DRC, LVS and extraction in the same run, and the LNA's
+planted layout fault is caught.
 
 | Figure | Limit | Typical (tt) | Worst of five corners | Status |
 |---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 13.9 to 14.1 dB | 11.7 dB (ff_hot) | met |
-| Noise figure at code 0 | at most 7 dB | 6.3 to 6.7 dB | 8.3 dB (ff_hot) | met at tt, open at corners |
-| S11 at code 0 | at most -7 dB | -10.9 dB | -8.8 dB (ss_hot) | met |
-| Each adjacent step | 2.4 to 3.6 dB | 2.81 to 3.09 dB | 2.38 dB (ff_hot) | met at tt, open at corners |
-| Each step, 30 mismatch samples | 2.4 to 3.6 dB | 2.74 to 3.18 dB | 2.31 dB (ff_hot) | met at tt, open at corners |
-| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -7.4 dBm | -10.3 dBm (ss_cold) | met at tt, open at corners |
-| IIP3 stretch | at least -7 dBm | -7.4 dBm | -10.3 dBm (ss_cold) | unmet, stretch |
-| Active power | at most 32 mW at tt | 29.9 mW | | met |
-| PD release to gain settled | at most 1 us | 0.5 us | 0.5 us | met |
-| Whole chain with the sequencer, 1550 MHz | at least 10 dB | 14.7 dB | 12.5 dB (ff_hot) | met |
-| LNA loop phase margin | at least 45 deg | 76 deg | 68 deg (ss_cold) | met |
-| LNA loop gain margin | at least 10 dB | 11.0 dB | 9.996 dB (ss_cold) | met at tt, open at corners |
-| Bias start-up | at most 300 ns | 78 ns | 88 ns (ss_cold) | met |
-| Power-down current at ff_hot | at most 2 uA | | 1.16 uA | met, stretch |
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.9 to 15.4 dB | 12.3 dB (ff_hot) | met, extracted |
+| Noise figure at code 0 | at most 7 dB | 4.8 to 5.2 dB | 6.3 dB (ff_hot) | met, extracted |
+| S11 at code 0 | at most -7 dB | -9.0 to -7.6 dB | -7.04 dB (ff_cold) | met, extracted |
+| Each adjacent step | 2.4 to 3.6 dB | | 2.75 to 3.32 dB | met, extracted |
+| Each step, 30 mismatch samples | 2.4 to 3.6 dB | | 2.67 to 3.37 dB | met, extracted |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -2.9 dBm | -5.9 dBm (ss_cold) | met, extracted |
+| IIP3 stretch | at least -7 dBm | | -5.9 dBm (ss_cold) | met, stretch |
+| Active power | at most 32 mW at tt | 30.6 mW | | met, extracted |
+| PD release to gain settled | at most 1 us | 0.5 us | 0.6 us (ss_hot) | met, extracted |
+| Whole chain with the sequencer, 1550 MHz | at least 10 dB | 15.7 dB | 13.0 dB (ff_hot) | met, extracted |
+| LNA loop phase margin | at least 45 deg | | 89.7 deg (ss_cold) | met, extracted |
+| LNA loop gain margin | at least 10 dB | | 11.5 dB (ss_cold) | met, extracted |
+| Bias start-up | at most 300 ns | | 119 ns (ss_hot) | met, schematic |
+| Power-down current at ff_hot | at most 2 uA | | 0.92 uA | met, stretch |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | met |
 | Model against transistors | at most 0.5 dB | | | not built |
 | Sequencer slack and routing | no negative slack, no violation | | | not built |
 
-Rows marked open stand in `signoff/pending` with their reasons. The corners,
-mismatch, layout, model and flow are the next steps of the work, so only the
-typical corner is closed.
+The project's own rows hold at every corner as well: M1 runs 6.7 to 9.6 mA,
+the saturation margins are at least 0.118 V (0.080 V under mismatch), the gain
+with 25 ohm IF ports is at least 11.3 dB, and the switches read at most 13.3
+and 42.0 ohm. The IIP3 shares at the LNA output and at the s2d input miss
+their +1 dBm budget at ss_hot only (0.79 and 0.51 dBm). att_in's own input
+step reads 11.79 to 12.01 dB against its 11.75 to 12.25 dB row, and the LNA's
+own gain is at least 10.7 dB against its 10 dB row. The crossings of the ranges
+(doc/crossings.rst) miss four rows, and everything open stands in
+`signoff/pending`.
+
+### Budgets at the typical corner
+
+| Figure | Budget | tt |
+|---|---|---|
+| Gain at code 0 | 14 to 16 dB | 14.9 to 15.4 dB, met |
+| Noise figure | at most 4.5 dB | 4.8 to 5.2 dB, missed |
+| S11 | at most -10 dB | -7.6 dB, missed (worst-corner budget -8 dB also missed) |
+| IIP3 | at least -5 dBm | -2.9 dBm, met (-5.9 dBm at ss_cold, worst budget -8 dBm met) |
+| Active power | at most 28 mW | 30.6 mW, missed |
+| PD release to gain settled | at most 0.6 us | 0.5 us, met |
 
 ## Set-up and use
 
