@@ -237,6 +237,25 @@ device group by its model, gate and channel nets and sums or takes the worst
 over the fingers, and the stability bench cuts s3 at every MIM on it. The
 internal nets that the benches use are labelled in the layout.
 
+IIP3 shares at ss_hot, attempts
+-------------------------------
+
+The LNA's own IIP3 share rose from -7.7 to 0.8 dBm at ss_hot, and the share at
+the s2d input from -7.7 to 0.5 dBm, short of their +1 dBm budget there only.
+These attempts were run on the LNA at the five corners (``signoff sim`` of
+``iip3``) and did not close the last 0.2 to 0.5 dB:
+
+1. Follower sinks at L of 0.3 and 0.5 um: no gain at tt, and 1 to 2 dB worse
+   at ss.
+2. Followers widened to 400 um: slightly worse than 200 um.
+3. The feed-forward also onto M3's sink: s3 became cleaner but the drain
+   worse, with no net gain.
+4. RL 25% larger with more current in the PMOS source: 0.24 dB more gain at
+   ff_cold but 1.1 dB less IIP3 at ss. Rejected.
+
+The chain's IIP3 is -5.9 dBm at worst, within the -10 dBm limit and the -7 dBm
+stretch row, so the shares stay open against their budget only.
+
 Open against the budgets
 ------------------------
 
