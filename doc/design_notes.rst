@@ -241,7 +241,8 @@ IIP3 shares at ss_hot, attempts
 -------------------------------
 
 The LNA's own IIP3 share rose from -7.7 to 0.8 dBm at ss_hot, and the share at
-the s2d input from -7.7 to 0.5 dBm, short of their +1 dBm budget there only.
+the s2d input from -7.7 to 0.5 dBm, and at ss_cold they read 0.97 and 0.77 dBm, short of their +1 dBm budget at
+the two slow corners.
 These attempts were run on the LNA at the five corners (``signoff sim`` of
 ``iip3``) and did not close the last 0.2 to 0.5 dB:
 
@@ -270,4 +271,4 @@ and the LNA extracted.
   MIM and the extracted wiring all add capacitance at rfin.
 - Supply power is 30.6 mW against the 28 mW budget (the limit is 32 mW).
 - The IIP3 shares at the LNA output and the s2d input miss the +1 dBm budget
-  at ss_hot only, by 0.2 and 0.5 dB.
+  at ss_hot and ss_cold, by up to 0.2 and 0.5 dB.

@@ -67,7 +67,7 @@ The project's own rows hold at every corner as well: M1 runs 6.7 to 9.6 mA,
 the saturation margins are at least 0.118 V (0.080 V under mismatch), the gain
 with 25 ohm IF ports is at least 11.3 dB, and the switches read at most 13.3
 and 42.0 ohm. The IIP3 shares at the LNA output and at the s2d input miss
-their +1 dBm budget at ss_hot only (0.79 and 0.51 dBm). att_in's own input
+their +1 dBm budget at ss_hot (0.79 and 0.51 dBm) and ss_cold (0.97 and 0.77 dBm). att_in's own input
 step reads 11.79 to 12.01 dB against its 11.75 to 12.25 dB row, and the LNA's
 own gain is at least 10.7 dB against its 10 dB row. The crossings of the ranges
 (doc/crossings.rst) miss four rows, and everything open stands in
