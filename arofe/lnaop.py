@@ -6,11 +6,12 @@ import sys
 from pathlib import Path
 
 from arofe import note, print_figure, run as run_main
-from arofe.netlist import subckt_lines
+from arofe.netlist import instance_nodes, subckt_lines
 from arofe.ngspice import Setting, run
 
 PROBES = "* probes"
 RESULT = re.compile(r"^(margin|current) (\w+) (\S+)\s*$")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def read_groups(text):
@@ -37,7 +38,7 @@ def find_devices(netlist, group):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
-        nodes = [word for word in words[1:] if "=" not in word]
+        nodes = instance_nodes(words)
         if len(nodes) != 5 or nodes[-1].lower() != group["model"]:
             continue
         drain, gate, source = nodes[0], nodes[1], nodes[2]
@@ -78,6 +79,20 @@ def summarise(log, groups):
             {label: sum(values) for label, values in currents.items()})
 
 
+def deck_figures(log):
+    """Return the deck's own "name = number" lines, in order; a garbled number fails."""
+    figures = []
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value = match.groups()
+            try:
+                figures.append((name, float(value)))
+            except ValueError:
+                raise ValueError(f"cannot read figure line: {line.strip()}") from None
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arofe.lnaop",
                                      description="Saturation margins and currents of device groups.")
@@ -113,10 +128,8 @@ def main(argv=None):
     for label, value in margins.items():
         note(f"{label} margin {value:.4f} V")
         print_figure("sat_margin_v", value)
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] in ("rl_drop_v", "s2d_drain_v") and words[1] == "=":
-            print_figure(words[0], float(words[2]))
+    for name, value in deck_figures(log):
+        print_figure(name, value)
 
 
 if __name__ == "__main__":

@@ -27,9 +27,14 @@ def subckt_lines(text, cell):
     raise ValueError(f"no subcircuit {cell} in the netlist")
 
 
+def instance_nodes(words):
+    """Return an instance line's nodes and its model or subcircuit name, last."""
+    return [word for word in words[1:] if "=" not in word]
+
+
 def _model(words):
     """Return the model or subcircuit name of an instance line's words."""
-    nodes = [word for word in words[1:] if "=" not in word]
+    nodes = instance_nodes(words)
     return nodes[-1].lower() if nodes else ""
 
 
@@ -94,7 +99,7 @@ def retarget(text, cell, name, instance, new_cell, extra_nodes, extra_ports):
     for line in lines[1:-1]:
         words = line.split()
         if words and words[0].lower() == instance.lower():
-            nodes = [word for word in words[1:] if "=" not in word]
+            nodes = instance_nodes(words)
             parameters = [word for word in words[1:] if "=" in word]
             words = [words[0]] + nodes[:-1] + list(extra_nodes) + [new_cell] + parameters
             line = " ".join(words)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from arofe.lnaop import find_devices, probe_lines, read_groups, summarise
+from arofe.lnaop import deck_figures, find_devices, probe_lines, read_groups, summarise
 
 GROUPS = read_groups("""# label cell model gate channel
 m1   lna sky130_fd_pr__nfet_01v8 g1   cn vss current
@@ -71,3 +71,13 @@ def test_summary_takes_worst_margin_and_summed_current():
     log = "\n".join(["margin mp 0.25", "margin m1 0.12"])
     with pytest.raises(ValueError, match="no result for m1"):
         summarise(log, GROUPS)
+
+
+def test_deck_figures_pass_every_named_number_in_order():
+    log = "op done\nrl_drop_v = 0.602\nmargin m1 0.2\ns2d_drain_v = 0.85\ns2d_drain_v = 0.86\n"
+    assert deck_figures(log) == [("rl_drop_v", 0.602), ("s2d_drain_v", 0.85), ("s2d_drain_v", 0.86)]
+
+
+def test_deck_figures_refuse_a_garbled_number():
+    with pytest.raises(ValueError):
+        deck_figures("rl_drop_v = 0.6.2\n")
