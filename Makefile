@@ -11,9 +11,20 @@ PYTHON ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean
+.PHONY: all packages sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean
 
-all: sequencer gds
+all: packages sequencer gds
+
+# Python packages of pyproject.toml, installed once
+export REQUIREMENTS = import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+  print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
+packages: build/packages.stamp
+
+build/packages.stamp: pyproject.toml
+	@mkdir -p build
+	@echo "installing the Python packages"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c "$$REQUIREMENTS")
+	@touch $@
 
 # Sequencer for ngspice's d_cosim
 sequencer: build/sequencer.vvp
@@ -73,7 +84,7 @@ crossings: all
 	done
 
 # Unit tests, then the whole sign-off of every configuration
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
