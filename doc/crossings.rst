@@ -59,7 +59,10 @@ part of CI. A figure is judged against the same row as at the corners.
 At every crossing the LNA loop keeps at least 92.8 deg of phase margin and
 12.3 dB of gain margin, the bias starts within 118 ns, the switch rows hold
 (13.3 and 42.0 ohm at worst), and the gain with 25 ohm IF ports stays at
-11.9 dB or more. The rows for S11, M1's current, the saturation margin and the
+11.9 dB or more. A 1 pC kick into the s2d's common mode decays to at most
+0.0015 of its first deviation 300 ns later (x_ff_high_rc_hot), against the
+0.1 of row ``s2d_cm_kick`` (``signoff sim crossings/crossings.toml cmkick``
+at each crossing, run alone on 2026-12-23). The rows for S11, M1's current, the saturation margin and the
 input step are missed at the crossings marked above. They are not mended yet
 and stand in ``signoff/pending`` with their causes: the LNA's feed-forward MIM
 adds input capacitance, the s2d's tail current is not trimmed, and the

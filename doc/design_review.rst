@@ -167,6 +167,15 @@ stands in ``signoff/pending``.
        MIM is a set of units of at most 30 um.
      - ``lvs`` and ``drc`` of att_in and the LNA, and every row of the chain
        on their extractions
+   * - C8
+     - The s2d's common-mode loop (drains, vcm, the divider and the PMOS
+       gates) had no bench. A loop that rang or crept would spoil the
+       wake-up settling, and nothing would show it.
+     - minor
+     - A 1 pC kick into vcm at code 0 must decay to a tenth within 300 ns.
+       The loop undershoots by about a tenth of the kick and settles in
+       about 200 ns at every corner and crossing.
+     - ``s2d_cm_kick`` at every corner, ``make crossings``
 
 With 25 ohm IF ports the gain at code 0 and tt is 12.5 to 12.8 dB, against
 13.9 to 14.1 dB at 50 ohm (``signoff sim signoff/arofe.toml sparam --corner
