@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean
+.PHONY: all sequencer gds typ corners wake check signoff test layout layout-png crossings model sweep-gain datasheet clean flow
 
 all: sequencer gds
 
@@ -48,6 +48,13 @@ corners: all
 # Settling after PD falls, with the sequencer acting
 wake: all
 	signoff sim $(CONFIG) wake --corner tt --out build/wake
+
+# Sequencer through the OpenROAD flow, slack at both Liberty corners
+FLOW_RESULTS = build/flow/reports/sky130hd/sequencer/base/6_corners.rpt build/flow/logs/sky130hd/sequencer/base/5_2_route.json
+
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON) -m arofe.flowreport $(FLOW_RESULTS) --corners slow fast
 
 # Drawn blocks checked and extracted, then the chain resimulated on them
 layout: all
