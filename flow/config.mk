@@ -35,4 +35,5 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.4
 
+# Router seed
 export OR_SEED = 7

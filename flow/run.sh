@@ -6,6 +6,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
 log="$work/flow.log"
 
+# Tools and kit
 : "${FLOW_HOME:?FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
 
@@ -15,6 +16,7 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
 # Run each stage, keeping the tools' output in the log
 echo "seqflow: work folder $work"
+begin=$SECONDS
 for stage in synth floorplan place cts route finish; do
     echo "seqflow: $stage"
     start=$SECONDS
@@ -39,4 +41,4 @@ for derate in "-early 0.9500" "-late 1.0500"; do
     fi
 done
 
-echo "seqflow: done"
+echo "seqflow: done in $((SECONDS - begin)) s"
