@@ -119,13 +119,13 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", required=True, help="corners that must be in the report")
     args = parser.parse_args(argv)
 
-    # Read the timing paths
+    # read the timing paths
     paths = timing_paths(read_text(args.timing, "timing report"), args.timing)
     setup, hold, worst = worst_slacks(paths, args.corners, args.timing)
     for (corner, delay), slack in worst.items():
         note(f"{'setup' if delay == 'max' else 'hold'} at {corner}: slack {slack:.3f} ns")
 
-    # Read the routing count
+    # read the routing count
     violations = route_violations(read_text(args.route, "route metrics"), args.route)
 
     print_figure("setup_slack_ns", setup)

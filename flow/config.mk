@@ -13,6 +13,8 @@ export SDC_FILE = $(SEQUENCER_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
+# The ss view at 1.60 V and 100 C and the ff view at 1.95 V and -40 C lie outside the analog
+# corners (1.71 to 1.89 V, -20 to 85 C) on both sides.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

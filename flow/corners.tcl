@@ -3,6 +3,7 @@
 set report $::env(REPORTS_DIR)/6_corners.rpt
 
 # Start with the units
+# report_units takes no redirection, so the file is opened through OpenSTA directly.
 sta::redirect_file_begin $report
 report_units
 sta::redirect_file_end
