@@ -237,6 +237,27 @@ device group by its model, gate and channel nets and sums or takes the worst
 over the fingers, and the stability bench cuts s3 at every MIM on it. The
 internal nets that the benches use are labelled in the layout.
 
+Flow reports that could not tell a miss from a pass
+---------------------------------------------------
+
+The sequencer's first flow bench read the router's DRC report and the flow's
+final timing report. The DRC report is empty when routing is clean, so an
+empty file could not be told from a missing result, and the final report gives
+one worst slack over both Liberty corners, so a corner that was never loaded
+would go unnoticed. The bench now reads the router's final violation count
+from the route stage's metrics, and a hook at the final stage writes the worst
+setup and hold path of each corner, with its units line, for the parser. Both
+parsers fail on a missing corner, a missing count or a slack whose sign
+disagrees with its MET or VIOLATED label.
+
+Tie cells beside other cells
+----------------------------
+
+Synthesis gives the sequencer two conb_1 tie cells, for the constant inputs of
+the first synchroniser stages. The flow pads them by one site on each side
+before every legalisation (detailed placement, clock tree and global route),
+because conb_1 beside some cells breaks the kit's npc.2 rule.
+
 IIP3 shares at ss_hot, attempts
 -------------------------------
 
