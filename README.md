@@ -86,22 +86,31 @@ own gain is at least 10.7 dB against its 10 dB row. The crossings of the ranges
 
 ## Set-up and use
 
-The machine needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13, the
-SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only
-a run of `signoff` whose last line is SIGNOFF PASS is signed off. On a fresh
-machine of that kind, set up and run everything with:
+The machine needs ngspice 45 with d_cosim and libvvp, Icarus Verilog 13,
+Magic, netgen, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130
+kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of
+`signoff` whose last line is SIGNOFF PASS is signed off. The Python packages
+(numpy, scikit-rf, matplotlib and pytest, listed in `pyproject.toml`) are
+installed by the first target that needs them. On a fresh machine of that
+kind, the gain, noise figure and S11 at code 0 are printed by
 
 ```
-python3 -m pip install numpy pytest
+make typ CODE=0
+```
+
+and every test and the whole sign-off run with
+
+```
 make check
 ```
 
 `make check` builds the sequencer for ngspice, draws att_in and the LNA with
 Magic, runs the Python tests, and runs `signoff run` on every configuration in
-`signoff/`: `arofe.toml` simulates every bench at every corner with att_in and
-the LNA extracted, and `att_in.toml` and `lna.toml` check and extract the drawn
-blocks (DRC in KLayout and Magic, LVS in netgen) against a row of their own.
-The planted faults run with them.
+`signoff/`. `arofe.toml` simulates every bench at every corner with att_in and
+the LNA extracted, runs the model against the transistors and takes the
+sequencer through the OpenROAD flow. `att_in.toml` and `lna.toml` check and
+extract the drawn blocks (DRC in KLayout and Magic, LVS in netgen) against a
+row of their own. The planted faults run with them.
 
 | Target | What it does |
 |---|---|
