@@ -84,8 +84,17 @@ signoff: all
 
 check: all test signoff
 
+# Gain and S11 of all eight codes over the band at every corner, outside CI
+sweep-gain: all
+	signoff sim sweep/sweep.toml sweep --corner $$(echo $(CORNERS) | tr ' ' ,) --samples 0 -j 2 --out build/sweep
+	$(PYTHON) -m arofe.sweep build/sweep/spec/sweep --corners $(CORNERS) --rst doc/sweep_gain.rst --png doc/sweep_gain.png
+
+# Datasheet tables and curves from the last whole sign-off run
+datasheet: all
+	$(PYTHON) -m arofe.datasheet
+
 # Parts of the flow not built yet
-model sweep-gain datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
