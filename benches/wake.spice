@@ -39,6 +39,6 @@ xdut rfin outp outn pd ok step thru r3 r6 r9 vdd 0 arofe
 .control
 tran 10p 1.65u 0 20p
 let outd = v(outp) - v(outn)
-write wake.raw outd v(ready) v(ok)
+write wake.raw outd v(ready) v(ok) v(pd)
 .endc
 .end

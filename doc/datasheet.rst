@@ -1,0 +1,299 @@
+AROFE datasheet
+===============
+
+AROFE is the L-band front end of a DVB-S2 satellite tuner in SKY130, built on
+1.8 V devices for a supply of 1.71 to 1.89 V and a range of -20 to 85 C. It
+takes the 75 ohm cable feed from 950 to 2150 MHz and drives the tuner's
+quadrature passive mixer. A 3-bit code sets the attenuation from 0 to 21 dB in
+3 dB steps, and a power-down input turns every block off between channel
+scans.
+
+The signal passes through five blocks. A switched pi attenuator (att_in) adds
+12 dB at the input for codes 4 to 7. The LNA is an inductorless common-source
+cascode with resistive shunt feedback through a source follower, which sets
+the 75 ohm match. A positive-feedback MIM from the follower onto the cascode
+node cancels part of the load capacitance, so the gain stays flat to 2150 MHz.
+The rear attenuator (att_rear) selects a through path or a 3, 6 or 9 dB
+divider. The converter (s2d) turns the signal into a differential current for
+the mixer's quad, and a constant-gm generator (bias) feeds the LNA and the
+converter and reports when it has started. The stages are AC-coupled through
+MIM capacitors. A wake-up sequencer on the 27 MHz clock holds the maximum
+attenuation while the bias settles and then applies your code.
+
+::
+
+   75 ohm   1 nH                       MIM           MIM                  MIM            MIM
+   source --bond wire--> rfin --[att_in]--||--[lna]--||--[att_rear]--||--[s2d]==||==> outp/outn --> quad --> IF ports
+                                   ^ step              ^ thru r3 r6 r9            ^ ib_s2d
+   clk, pd, code[2:0] --> [sequencer] <-- ok ------------------------------------ [bias] <-- pd
+                                                                                   --> ib_lna, ib_s2d
+
+Pins
+----
+
+The analog core is the subcircuit ``arofe`` in ``blocks/arofe.spice``. The
+sequencer is the module ``sequencer`` in ``rtl/sequencer.sv``. In the tuner,
+the sequencer drives the core's attenuator controls and reads its ``ok``
+output.
+
+.. list-table:: Core (``arofe``)
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfin
+     - input
+     - RF input from the pad, matched to the 75 ohm cable through the bond wire
+   * - outp, outn
+     - output
+     - Differential output into the mixer's quad
+   * - pd
+     - input
+     - Power-down, active high. It turns off the bias and with it every block
+   * - ok
+     - output
+     - Asserted once the bias has started after PD is released
+   * - step
+     - input
+     - Input attenuator, high for the 12 dB section
+   * - thru, r3, r6, r9
+     - input
+     - Rear attenuator, one of the four high: through path or the 3, 6 or 9 dB divider
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+   * - vss
+     - ground
+     -
+
+.. list-table:: Sequencer (``sequencer``)
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 27 MHz clock
+   * - pd
+     - input
+     - Power-down, the same signal as the core's
+   * - ok
+     - input
+     - From the core's ``ok``, synchronised inside
+   * - code[2:0]
+     - input
+     - Attenuation code from the host register
+   * - step
+     - output
+     - To the core's ``step``
+   * - rear[3:0]
+     - output
+     - To the core's ``r9``, ``r6``, ``r3`` and ``thru`` (bit 3 to bit 0), one bit high
+   * - ready
+     - output
+     - Asserted once the code is applied and the output has settled
+
+Every figure in this datasheet is taken in the tuner fixture
+(``benches/fixture.spice``), which stands for the chip around the IP. Its
+ports and parts are listed below. Gain is the differential voltage at the
+quad's input over the voltage that the source delivers into a matched load,
+and the noise figure is referred to a 290 K source.
+
+.. list-table:: Tuner fixture (``fixture``)
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Port
+     - Contents
+   * - src
+     - 75 ohm source at 290 K, then a 1 nH bond wire (0.32 ohm, a Q of 30 at 1550 MHz) into ``rfin``
+   * - rfin
+     - 0.2 pF of pad and ESD to ground
+   * - outp, outn
+     - Double-balanced quad of four nfet_01v8 devices (20/0.15 um, two fingers)
+   * - lop, lon
+     - Quad gates. They are held at vdd and 0 V for small-signal and two-tone runs and driven by a
+       945 MHz LO through 50 ohm otherwise
+   * - rif
+     - IF port resistance to the 0.6 V virtual ground of the transimpedance stage, 25 to 50 ohm (default 50)
+
+Gain control
+------------
+
+Code n gives a nominal attenuation of 3n dB. The input step is on for codes 4
+to 7, and the rear attenuator takes n mod 4. The sequencer decodes the code as
+follows, so you only need to write the 3-bit code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 20 24 24
+
+   * - Code
+     - step
+     - Rear section
+     - rear[3:0]
+     - Attenuation (dB)
+   * - 0
+     - low
+     - thru
+     - 0001
+     - 0
+   * - 1
+     - low
+     - r3
+     - 0010
+     - 3
+   * - 2
+     - low
+     - r6
+     - 0100
+     - 6
+   * - 3
+     - low
+     - r9
+     - 1000
+     - 9
+   * - 4
+     - high
+     - thru
+     - 0001
+     - 12
+   * - 5
+     - high
+     - r3
+     - 0010
+     - 15
+   * - 6
+     - high
+     - r6
+     - 0100
+     - 18
+   * - 7
+     - high
+     - r9
+     - 1000
+     - 21
+
+The steps are untrimmed. Their spread over the band, the corners and mismatch
+is given in the characteristics below and in ``doc/sweep_gain.rst``.
+
+Power-down and wake-up
+----------------------
+
+While PD is high, the bias and every block are off, and the sequencer holds
+code 7 (step high, r9 high) with READY low. The core then draws only its
+leakage current.
+
+When you release PD, the bias starts and raises ``ok``. The sequencer passes
+the release through a two-stage synchroniser and then holds code 7 for 8 more
+clock cycles, which overlaps the bias start-up. On the next rising clock edge
+at which the hold is over and ``ok`` has been seen high on two edges, it
+applies your code. READY is asserted 4 clock cycles after the code. With the
+bias started in time, the code therefore arrives on the 11th rising clock edge
+after PD falls and READY on the 15th.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Rising clock edge after PD falls
+     - Time at 27 MHz
+   * - Release seen by the sequencer
+     - 2nd
+     - 37 to 74 ns
+   * - Code applied
+     - 11th
+     - 370 to 407 ns
+   * - READY asserted
+     - 15th
+     - 519 to 556 ns
+
+The times depend on where PD falls within the clock period. If ``ok`` rises
+late, the code waits for the third rising edge after it. If ``ok`` falls while
+PD is low, the sequencer returns to code 7 and drops READY at once, and it
+applies the code again three edges after ``ok`` returns. Code changes while
+READY is high are passed through on the next rising edge.
+
+The specification's wake-up row counts from the release of PD until a 950 MHz
+tone's gain at code 0 is within 0.5 dB of its final value. The output is
+usable from that point. Wait for READY before you start a measurement.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_characteristics.rst
+
+Typical curves
+--------------
+
+The curves are taken at tt (1.8 V, 27 C) with att_in and the LNA extracted.
+The gain and S11 of every code come from the band sweep in 10 MHz steps, and
+the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
+
+.. figure:: datasheet_gain_s11.png
+
+   Gain and S11 of every code. The dashed line is the -7 dB limit on S11 at code 0.
+
+.. figure:: datasheet_nf.png
+
+   Noise figure at code 0. The dashed line is the 7 dB limit.
+
+.. figure:: datasheet_steps.png
+
+   Adjacent steps, gain at code n less gain at code n + 1. The dashed lines are the 2.4 and 3.6 dB limits.
+
+.. figure:: datasheet_wake.png
+
+   Wake-up at code 0 with the sequencer acting. PD is released at 50 ns. The shaded band is the
+   output swing of a -40 dBm tone at 950 MHz and the red line its amplitude over windows of 95
+   cycles.
+
+The gain of every code at all five corners is plotted in ``doc/sweep_gain.png``.
+
+Layout
+------
+
+att_in and the LNA are drawn in Magic from the PDK's device generators and
+pass DRC and LVS. Their extracted netlists replace the schematics in every
+figure marked extracted.
+
+.. figure:: layout_att_in.png
+
+   att_in
+
+.. figure:: layout_lna.png
+
+   LNA
+
+Using the model
+---------------
+
+This section will be filled in when the Python model lands. The model will give
+each code's gain and step error, the noise figure and IIP3 from block runs at
+each corner, and its agreement with the transistors at 1550 MHz is the
+``model_agreement`` row above.
+
+Regenerating the datasheet
+--------------------------
+
+The characteristics and curves are generated. To bring them up to date, run
+the sign-off, the band sweep and the generator in this order::
+
+   make signoff
+   make sweep-gain
+   make datasheet
+
+``make datasheet`` reads ``build/signoff/arofe/spec/values.csv`` and
+``build/signoff/arofe/report.json`` of the last whole sign-off run and the
+sweep's runs in ``build/sweep``, and stops with an error when any of them is
+missing. It reruns the sparam, noise and wake benches at tt into
+``build/datasheet/tt`` for the curves, and refuses to write when that sparam
+run differs from the sweep or from the sign-off run by more than 0.02 dB,
+because the design has then changed since. Note that ``signoff sim`` without
+``--out`` writes into the sign-off run's folder, and the generator will then
+refuse the mixed folder.

@@ -1,0 +1,155 @@
+# Datasheet generator tests
+
+import json
+import shutil
+
+import pytest
+
+from arofe.datasheet import (NOT_MEASURED, Row, check_same_run, load_rows, read_report, read_signoff,
+                             read_values, row_table, source_of, summaries, summarise)
+from conftest import CASES, ROOT
+
+
+@pytest.fixture
+def signoff_run(tmp_path):
+    """Lay out a sign-off run folder from the case files, with one cells.spice for each bench."""
+    folder = tmp_path / "arofe"
+    (folder / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values.csv", folder / "spec" / "values.csv")
+    shutil.copy(CASES / "datasheet_report.json", folder / "report.json")
+    circuits = {
+        "sparam": "* The cells of bench sparam\n* att_in, extracted by Magic\n.subckt att_in in out\n.ends\n"
+                  "* lna, extracted by Magic\n.subckt lna in out\n.ends\n.subckt bias pd ok\n.ends\n",
+        "noise": "* The cells of bench noise\n* lna, extracted by Magic\n.subckt lna in out\n.ends\n",
+        "steps": "* The cells of bench steps\n.subckt att_rear in out\n.ends\n",
+        "seqsim": "* The cells of bench seqsim\n",
+    }
+    for bench, text in circuits.items():
+        for corner in ("tt", "ff_hot"):
+            (folder / "spec" / bench / corner).mkdir(parents=True)
+            (folder / "spec" / bench / corner / "cells.spice").write_text(text)
+    return folder
+
+
+def rows():
+    return load_rows("tests/cases/datasheet_config.toml", ROOT)
+
+
+def by_name(found):
+    return {summary.row.name: summary for summary in found}
+
+
+def test_rows_in_order():
+    found = rows()
+    print([(row.name, row.origin) for row in found])
+    assert [row.name for row in found] == ["gain", "nf", "step", "model_agreement", "logic_bench", "gain_mismatch"]
+    assert [row.origin for row in found] == ["specification"] * 5 + ["project"]
+    assert found[2].limit == "2.4 to 3.6 dB"
+    assert found[1].limit == "at most 7 dB"
+
+
+def test_least_typical_greatest(signoff_run):
+    run_data = read_signoff(signoff_run)
+    found = by_name(summaries(rows(), run_data))
+    gain = found["gain"]
+    print(f"gain {gain.least} {gain.typical} {gain.greatest}, worst {gain.worst} at {gain.worst_where}")
+    assert (gain.least, gain.typical, gain.greatest) == (12.34, (14.93, 15.30), 17.56)
+    assert (gain.worst, gain.worst_where, gain.status) == (12.34, "ff_hot", "met")
+
+    # a max row takes its greatest value as the worst
+    nf = found["nf"]
+    assert (nf.least, nf.typical, nf.greatest) == (3.99, (4.80, 4.80), 6.33)
+    assert (nf.worst, nf.worst_where) == (6.33, "ff_hot")
+
+    # tt samples count as typical
+    mismatch = found["gain_mismatch"]
+    assert mismatch.typical == (14.70, 15.61)
+    assert mismatch.worst_where == "ff_hot sample 26"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_sided_worst_both_orders(reverse):
+    row = Row("step", "steps.step_db", min=2.4, max=3.6)
+    entries = [(2.95, "tt", "x"), (3.32, "ss_cold", "x"), (2.70, "ff_hot", "x")]
+    entries = entries[::-1] if reverse else entries
+    assert summarise(row, entries).worst_where == "ss_cold"
+
+    # the low side wins once it is nearer its limit
+    entries = [(2.62, where, netlist) if value == 2.70 else (value, where, netlist) for value, where, netlist in entries]
+    summary = summarise(row, entries)
+    assert (summary.worst, summary.worst_where, summary.status) == (2.62, "ff_hot", "met")
+
+
+def test_missed_and_stretch():
+    row = Row("pd", "pdcurrent.idd_pd_ua", max=2, stretch=True)
+    assert summarise(row, [(2.5, "ff_hot", "x")]).status == "missed (stretch)"
+    assert summarise(Row("nf", "noise.nf_db", max=7), [(6.9, "tt", "x"), (7.1, "ss_hot", "x")]).status == "missed"
+
+
+def test_sources(signoff_run):
+    run_data = read_signoff(signoff_run)
+    found = by_name(summaries(rows(), run_data))
+    assert found["gain"].source == "extracted"
+    assert found["nf"].source == "extracted"
+    assert found["step"].source == "schematic"
+    assert found["logic_bench"].source == "logic"
+    assert source_of(run_data, Row("model_agreement", "model.gain_error_db"), [(0.1, "tt", "x")]) == "model"
+
+
+def test_unmeasured_rows_are_marked(signoff_run):
+    found = summaries(rows(), read_signoff(signoff_run))
+    model = by_name(found)["model_agreement"]
+    assert not model.measured and model.status == NOT_MEASURED
+    text = "\n".join(row_table(found, "sign-off 2026-12-23"))
+    line = text.split("Model against transistors")[1].split("* -")[0]
+    print(line)
+    assert NOT_MEASURED in line
+    assert "sign-off 2026-12-23" not in line
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(OSError, match="values.csv"):
+        read_signoff(tmp_path)
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    good = (CASES / "datasheet_values.csv").read_text()
+    for text, message in ((good.replace("17.56", "17.5.6"), "line 4: garbled value"),
+                          (good.replace("nf,ff_hot,6.33,dB,schematic", "nf,ff_hot,6.33"), "line 10"),
+                          (good.replace(",netlist", ""), "header"),
+                          (good.splitlines()[0] + "\n", "no values"),
+                          (good.replace("4.80", "nan"), "non-finite")):
+        path.write_text(text)
+        with pytest.raises(ValueError, match=message):
+            read_values(path)
+
+
+def test_report_checks(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "FAIL", "checks": {"spec": ')
+    with pytest.raises(ValueError, match="not JSON"):
+        read_report(path)
+    report = json.loads((CASES / "datasheet_report.json").read_text())
+    path.write_text(json.dumps(report | {"verdict": "PARTIAL"}))
+    with pytest.raises(ValueError, match="not a whole sign-off run"):
+        read_report(path)
+    path.write_text(json.dumps(report | {"checks": {}}))
+    with pytest.raises(ValueError, match="no spec check"):
+        read_report(path)
+
+
+def test_values_from_another_run_fail():
+    values = read_values(CASES / "datasheet_values.csv")
+    report = json.loads((CASES / "datasheet_report.json").read_text())
+    check_same_run(values, report, "case")
+    report["figures"]["spec.nf"]["value"] = 6.1
+    with pytest.raises(ValueError, match="different runs"):
+        check_same_run(values, report, "case")
+
+
+def test_unknown_row_fails(signoff_run):
+    path = signoff_run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "retired_row,tt,1.0,dB,schematic\n")
+    with pytest.raises(ValueError, match="retired_row"):
+        summaries(rows(), read_signoff(signoff_run))
