@@ -4,6 +4,8 @@ import argparse
 import csv
 import json
 import math
+import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -13,27 +15,22 @@ from pathlib import Path
 
 import numpy as np
 
-from arofe import raw, run
+from arofe import number as spice_number, raw, run
 from arofe.report import figures_by_frequency
-from arofe.settle import settle_time, window_amplitudes
-from arofe.sweep import EXTRACTED, read_runs, steps_db, STEP_MAX_DB, STEP_MIN_DB, centre_index
+from arofe.settle import FINAL_WINDOWS, settle_time, window_amplitudes
+from arofe.sweep import CORNERS, EXTRACTED, STEP_MAX_DB, STEP_MIN_DB, centre_index, read_runs, steps_db
 
 CONFIG = "signoff/arofe.toml"
 SIGNOFF_RUN = "build/signoff/arofe"
 SWEEP_RUNS = "build/sweep/spec/sweep"
 CURVE_RUNS = "build/datasheet/tt"
 CURVE_BENCHES = ["sparam", "noise", "wake"]
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COMMAND = "make datasheet"
 NOT_MEASURED = "not measured in this run"
 MAX_PNG_BYTES = 100_000
-
-# wake bench settings, as its post step reads them
-WAKE_FREQ = 950e6
-WAKE_T0 = 50.5e-9
-WAKE_CYCLES = 95
-WAKE_FINAL_WINDOWS = 4
-WAKE_HOP = 10e-9
+WAKE_OPTIONS = {"--freq": "freq", "--t0": "t0", "--cycles": "cycles", "--final-windows": "final_windows",
+                "--hop": "hop", "--tol-db": "tol_db"}
+SETTLE_FIGURE = re.compile(r"^settle_us = (\S+)\s*$", re.MULTILINE)
 
 
 def progress(text):
@@ -272,12 +269,15 @@ def run_curves(out, jobs):
         raise ChildProcessError(f"signoff sim exited with status {done.returncode}")
 
 
-def bench_log(out, bench):
-    path = Path(out) / "spec" / bench / "tt" / "run.log"
+def read_text(path):
     try:
-        return figures_by_frequency(path.read_text())
+        return Path(path).read_text()
     except OSError as error:
         raise OSError(f"cannot read {path}: {error.strerror}") from error
+
+
+def bench_log(out, bench):
+    return figures_by_frequency(read_text(Path(out) / "spec" / bench / "tt" / "run.log"))
 
 
 def curve(table, name):
@@ -306,8 +306,10 @@ def check_sweep_against(table, sweep, tolerance=0.02):
 def check_signoff_against(table, run_data, tolerance=0.02):
     """Refuse a sign-off run whose tt gain differs from the sparam bench run now."""
     _, bench = curve(table, "gain_db")
-    signed = sorted(value for value, where, _ in run_data.values.get("gain", []) if where == "tt")
-    if len(signed) != len(bench) or np.max(np.abs(np.sort(bench) - signed)) > tolerance:
+
+    # values.csv keeps the bench's print order, which is rising frequency
+    signed = [value for value, where, _ in run_data.values.get("gain", []) if where == "tt"]
+    if len(signed) != len(bench) or np.max(np.abs(bench - np.array(signed))) > tolerance:
         raise ValueError("the tt gain of the sign-off run differs from the sparam bench run now, "
                          "so the design has changed since that run; rerun the sign-off first")
 
@@ -337,15 +339,16 @@ def plot_gain_s11(path, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), dpi=90, sharex=True)
     colours = plt.get_cmap("tab10")(np.arange(len(corner.gain)))
     for code, (gain, s11) in enumerate(zip(corner.gain, corner.s11)):
-        top.plot(corner.freq / 1e6, gain, color=colours[code], linewidth=1.4, label=f"code {code}")
-        bottom.plot(corner.freq / 1e6, s11, color=colours[code], linewidth=1.4)
-    bottom.axhline(-7, color="black", linestyle="--", linewidth=0.8)
+        top.plot(corner.freq / 1e6, gain, color=colours[code], linewidth=1.4, label=f"code {code}",
+                 linestyle="--" if code >= 4 else "-")
+        bottom.plot(corner.freq / 1e6, s11, color=colours[code], linewidth=1.4, linestyle="--" if code >= 4 else "-")
+    bottom.axhline(-7, color="black", linestyle=":", linewidth=1.0)
     top.set_ylabel("Gain (dB)")
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("Frequency (MHz)")
     bottom.set_xlim(950, 2150)
     top.set_title("Gain and S11 of every code, tt", fontsize=10)
-    top.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.0))
+    top.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
     for axes in (top, bottom):
         axes.grid(True, linewidth=0.4, alpha=0.5)
     save(figure, path)
@@ -370,7 +373,8 @@ def plot_steps(path, corner):
     figure, axes = plt.subplots(figsize=(7, 3.8), dpi=90)
     colours = plt.get_cmap("tab10")(np.arange(len(corner.gain)))
     for code, step in enumerate(steps_db(corner.gain)):
-        axes.plot(corner.freq / 1e6, step, color=colours[code], linewidth=1.4, label=f"{code} to {code + 1}")
+        axes.plot(corner.freq / 1e6, step, color=colours[code], linewidth=1.4, label=f"{code} to {code + 1}",
+                  linestyle="--" if code >= 4 else "-")
     for limit in (STEP_MIN_DB, STEP_MAX_DB):
         axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (MHz)")
@@ -383,6 +387,26 @@ def plot_steps(path, corner):
     save(figure, path)
 
 
+def wake_settings(config, root=Path(".")):
+    """Return the settling options that the wake bench's post step passes to arofe.settle."""
+    path = root / config
+    data = tomllib.loads(path.read_text())
+    post = [bench.get("post", "") for bench in data.get("bench", []) if bench.get("name") == "wake"]
+    if len(post) != 1 or "arofe.settle" not in post[0]:
+        raise ValueError(f"{path}: no wake bench whose post step runs arofe.settle")
+    words = shlex.split(post[0])
+    settings = {"tol_db": 0.5, "final_windows": FINAL_WINDOWS, "hop": None}
+    for option, value in zip(words, words[1:]):
+        if option in WAKE_OPTIONS:
+            settings[WAKE_OPTIONS[option]] = spice_number(value)
+    missing = [option for option in ("--freq", "--t0", "--cycles") if WAKE_OPTIONS[option] not in settings]
+    if missing:
+        raise ValueError(f"{path}: the wake post step lacks {', '.join(missing)}")
+    settings["cycles"] = int(settings["cycles"])
+    settings["final_windows"] = int(settings["final_windows"])
+    return settings
+
+
 def read_wake(path):
     plots = raw.read(path)
     plot = raw.select(plots, "outd", "time", str(path))
@@ -390,21 +414,24 @@ def read_wake(path):
     return np.asarray(plot.scale, dtype=float), {name: np.asarray(plot.vector(name), dtype=float) for name in names}
 
 
-def plot_wake(path, time, signals):
+def plot_wake(path, time, signals, settings, printed):
     """Plot PD, ok and READY above the output tone and its amplitude; return the settling time."""
     plt = pyplot()
     outd = signals["outd"]
-    result = settle_time(time, outd, WAKE_FREQ, WAKE_T0, 0.5, WAKE_CYCLES, final_windows=WAKE_FINAL_WINDOWS,
-                         hop=WAKE_HOP)
-    ends, amplitudes = window_amplitudes(time, outd, WAKE_FREQ, WAKE_T0, WAKE_CYCLES, WAKE_FINAL_WINDOWS,
-                                         WAKE_HOP)
+    freq, t0, cycles = settings["freq"], settings["t0"], settings["cycles"]
+    result = settle_time(time, outd, freq, t0, settings["tol_db"], cycles,
+                         final_windows=settings["final_windows"], hop=settings["hop"])
+    if not math.isclose(result.settle * 1e6, printed, abs_tol=1e-3):
+        raise ValueError(f"the wake run printed settle_us = {printed}, and its raw file gives "
+                         f"{result.settle * 1e6:.4f}")
+    ends, amplitudes = window_amplitudes(time, outd, freq, t0, cycles, settings["final_windows"], settings["hop"])
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), dpi=90, sharex=True,
                                          gridspec_kw={"height_ratios": [1, 1.4]})
     for offset, (name, label) in enumerate((("v(pd)", "PD"), ("v(ok)", "ok"), ("v(ready)", "READY"))):
         top.plot(time * 1e6, signals[name] + 2.2 * (2 - offset), linewidth=1.2, label=label)
     top.set_yticks([2.2 * (2 - offset) + 0.9 for offset in range(3)], ["PD", "ok", "READY"])
-    top.set_title("Wake-up at code 0, tt, -40 dBm tone at 950 MHz", fontsize=10)
+    top.set_title(f"Wake-up at code 0, tt, -40 dBm tone at {freq / 1e6:g} MHz", fontsize=10)
 
     # thin the carrier to a band, since it has over a thousand cycles
     bins = 2000
@@ -418,11 +445,12 @@ def plot_wake(path, time, signals):
     centres = 0.5 * (edges[:-1] + edges[1:])[keep]
     bottom.fill_between(centres * 1e6, low[keep] * 1e3, high[keep] * 1e3, color="tab:blue", alpha=0.35,
                         linewidth=0, label="outd")
-    bottom.plot(ends * 1e6, amplitudes * 1e3, color="tab:red", linewidth=1.2, label="950 MHz amplitude")
-    settled = WAKE_T0 + result.settle
+    bottom.plot(ends * 1e6, amplitudes * 1e3, color="tab:red", linewidth=1.2,
+                label=f"{freq / 1e6:g} MHz amplitude")
+    settled = t0 + result.settle
     bottom.axvline(settled * 1e6, color="black", linestyle="--", linewidth=0.8)
-    bottom.text(settled * 1e6 + 0.02, result.final * 1e3 * 1.25, f"within 0.5 dB after {result.settle * 1e6:.2f} us",
-                fontsize=8)
+    bottom.text(settled * 1e6 + 0.02, result.final * 1e3 * 1.25,
+                f"within {settings['tol_db']:g} dB after {result.settle * 1e6:.2f} us", fontsize=8)
     bottom.set_xlabel("Time (us)")
     bottom.set_ylabel("Output (mV)")
     bottom.set_xlim(0, time[-1] * 1e6)
@@ -438,7 +466,9 @@ def plot_wake(path, time, signals):
 def number(value):
     if value is None:
         return ""
-    return f"{value:.3g}" if abs(value) < 10 else f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
+    if abs(value) >= 100:
+        return f"{value:.1f}"
+    return f"{value:.2f}" if abs(value) >= 1 or value == 0 else f"{value:.3g}"
 
 
 def typical_text(summary):
@@ -481,28 +511,42 @@ def code_table(corners):
         rows.append([str(code), f"{3 * code}", number(min(at_centre)), number(at_centre[0]), number(max(at_centre)),
                      f"{number(typical.gain[code].min())} to {number(typical.gain[code].max())}",
                      number(max(corner.s11[code].max() for corner in corners))])
-    return list_table(["Code", "Nominal attenuation (dB)", "Gain at 1550 MHz, min (dB)", "Typ (tt)", "Max",
+    return list_table(["Code", "Nominal attenuation (dB)", "Min gain at 1550 MHz (dB)", "Typ (tt)", "Max",
                        "Gain over the band at tt (dB)", "Greatest S11 (dB)"], rows, [8, 14, 14, 10, 10, 20, 14])
+
+
+def failed_items(report):
+    """Return the names of the report's failed items, spec rows first."""
+    checks = report.get("checks", {})
+    names = []
+    for check in ["spec", *[name for name in checks if name != "spec"]]:
+        for item in checks.get(check, {}).get("items", []):
+            if item.get("status") == "fail":
+                names.append(item.get("name", "") if check == "spec" else f"{check}:{item.get('name', '')}")
+    return names
 
 
 def write_characteristics(path, found, corners, run_data, sweep_date, today, settle):
     signed = f"sign-off {run_data.date}"
-    swept = f"sweep {sweep_date}"
+    failed = failed_items(run_data.report)
+    verdict = f"That sign-off run ended with the verdict {run_data.verdict}"
+    verdict += f", from these failed items: {', '.join(failed)}." if failed else "."
     specification = [summary for summary in found if summary.row.origin == "specification"]
     project = [summary for summary in found if summary.row.origin == "project"]
     lines = [
         ".. Generated by make datasheet (python3 -m arofe.datasheet), do not edit.",
         "",
         f"This section is generated by ``{COMMAND}`` on {today}. The rows come from the whole sign-off run",
-        f"in ``{SIGNOFF_RUN}`` of {run_data.date} (``signoff run {CONFIG}``, verdict {run_data.verdict}),",
-        f"and the gain of each code from ``make sweep-gain`` of {sweep_date}.",
-        "Min and Max are taken over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot),",
-        "over every frequency that a row covers and over the mismatch samples of the rows that have them.",
-        "Typ is the same at tt alone. Worst at names the run whose figure lies nearest to or furthest past",
-        "the limit. Source is extracted where att_in or the LNA were simulated from their extracted layouts",
-        "(the other blocks are always schematics with junction areas and estimated wire loads),",
-        "schematic where no drawn block is in the bench, logic for the sequencer, and model for the Python model.",
-        "A stretch row gates nothing.",
+        f"in ``{SIGNOFF_RUN}`` of {run_data.date} (``signoff run {CONFIG}``), and the gain of each code",
+        f"from ``make sweep-gain`` of {sweep_date}. {verdict}",
+        "",
+        "Min and Max are taken over the corners at which a row is judged (tt, ss_cold, ss_hot, ff_cold and",
+        "ff_hot unless the row names fewer), over every frequency that it covers and over its mismatch",
+        "samples. Typ is the same at tt alone. Worst at names the run whose figure lies nearest to or",
+        "furthest past the limit. The source is extracted where att_in or the LNA were simulated from their",
+        "extracted layouts (the other blocks are always schematics with junction areas and estimated wire",
+        "loads), schematic where no drawn block is in the bench, logic for the sequencer, and model for the",
+        "Python model. A stretch row gates nothing.",
         "",
         "Specification",
         "~~~~~~~~~~~~~",
@@ -517,8 +561,8 @@ def write_characteristics(path, found, corners, run_data, sweep_date, today, set
         "Gain at each code",
         "~~~~~~~~~~~~~~~~~",
         "",
-        f"From the eight-code band sweep ({swept}) on the extracted blocks, in 10 MHz steps.",
-        "Only code 0 has a gain and S11 limit.",
+        f"These figures come from the eight-code band sweep of {sweep_date} in 10 MHz steps, with att_in",
+        "and the LNA extracted. Only code 0 has a gain and S11 limit.",
         "",
         *code_table(corners),
         f"The wake-up run at tt for the curves below settled within 0.5 dB {settle * 1e6:.2f} us after PD was released.",
@@ -558,13 +602,18 @@ def main(argv=None):
     check_signoff_against(sparam, run_data)
     progress("the sweep and the sign-off run agree with the sparam bench at tt")
     mhz, nf = curve(bench_log(args.out, "noise"), "nf_db")
-    time, signals = read_wake(Path(args.out) / "spec" / "wake" / "tt" / "wake.raw")
+    wake_folder = Path(args.out) / "spec" / "wake" / "tt"
+    time, signals = read_wake(wake_folder / "wake.raw")
+    printed = SETTLE_FIGURE.findall(read_text(wake_folder / "post.log"))
+    if len(printed) != 1:
+        raise ValueError(f"{wake_folder}/post.log holds {len(printed)} settle_us figures")
+    settings = wake_settings(CONFIG)
 
     # write the curves and the table
     plot_gain_s11(doc / "datasheet_gain_s11.png", corners[0])
     plot_noise(doc / "datasheet_nf.png", mhz, nf)
     plot_steps(doc / "datasheet_steps.png", corners[0])
-    settle = plot_wake(doc / "datasheet_wake.png", time, signals)
+    settle = plot_wake(doc / "datasheet_wake.png", time, signals, settings, float(printed[0]))
     write_characteristics(doc / "datasheet_characteristics.rst", found, corners, run_data, sweep_date,
                           date.today().isoformat(), settle)
     missed = [summary.row.name for summary in found if summary.status == "missed"]

@@ -3,10 +3,14 @@
 import json
 import shutil
 
+import numpy as np
 import pytest
 
-from arofe.datasheet import (NOT_MEASURED, Row, check_same_run, load_rows, read_report, read_signoff,
-                             read_values, row_table, source_of, summaries, summarise)
+from arofe.datasheet import (NOT_MEASURED, Row, check_same_run, check_signoff_against, check_sweep_against,
+                             load_rows, read_report, read_signoff, read_values, row_table, source_of, summaries,
+                             summarise, wake_settings)
+from arofe.report import figures_by_frequency
+from arofe.sweep import Corner
 from conftest import CASES, ROOT
 
 
@@ -153,3 +157,63 @@ def test_unknown_row_fails(signoff_run):
     path.write_text(path.read_text() + "retired_row,tt,1.0,dB,schematic\n")
     with pytest.raises(ValueError, match="retired_row"):
         summaries(rows(), read_signoff(signoff_run))
+
+
+def sparam_log(gains, s11s, mhz=(950, 1550, 2150)):
+    lines = []
+    for frequency, gain, s11 in zip(mhz, gains, s11s):
+        lines += [f"at {frequency} MHz", f"gain_db = {gain}", f"s11_db = {s11}"]
+    return figures_by_frequency("\n".join(lines))
+
+
+def sweep_corner():
+    freq = np.linspace(950e6, 2150e6, 121)
+    gain = 15.4 - 0.5 * ((freq - 950e6) / 1200e6) ** 2
+    s11 = -9.0 + 1.4 * (freq - 950e6) / 1200e6
+    return Corner("tt", freq, np.vstack([gain - 3 * code for code in range(8)]), np.vstack([s11] * 8))
+
+
+def test_sweep_agrees_with_sparam():
+    corner = sweep_corner()
+    at = [0, 60, 120]
+    check_sweep_against(sparam_log(corner.gain[0][at], corner.s11[0][at]), corner)
+
+    # 0.05 dB off at one point, on either figure
+    gains, s11s = corner.gain[0][at].copy(), corner.s11[0][at].copy()
+    gains[1] += 0.05
+    with pytest.raises(ValueError, match="gain_db differs .* 0.050 dB at 1550 MHz"):
+        check_sweep_against(sparam_log(gains, corner.s11[0][at]), corner)
+    s11s[2] -= 0.05
+    with pytest.raises(ValueError, match="s11_db differs .* at 2150 MHz"):
+        check_sweep_against(sparam_log(corner.gain[0][at], s11s), corner)
+
+
+def test_sweep_off_the_bench_grid_fails():
+    corner = sweep_corner()
+    table = sparam_log([15.4, 15.3, 15.0], [-9, -8, -7.6], mhz=(950, 1555, 2150))
+    with pytest.raises(ValueError, match="misses 1555 MHz"):
+        check_sweep_against(table, corner)
+
+
+def test_signoff_agrees_with_sparam(signoff_run):
+    run_data = read_signoff(signoff_run)
+    check_signoff_against(sparam_log([15.30, 14.93], [-9, -8], mhz=(950, 2150)), run_data)
+
+    # the same values at swapped frequencies mean a changed design
+    with pytest.raises(ValueError, match="design has changed"):
+        check_signoff_against(sparam_log([14.93, 15.30], [-9, -8], mhz=(950, 2150)), run_data)
+    with pytest.raises(ValueError, match="design has changed"):
+        check_signoff_against(sparam_log([15.30, 14.93, 15.1], [-9, -8, -8], mhz=(950, 1550, 2150)), run_data)
+
+
+def test_wake_settings(tmp_path):
+    settings = wake_settings("signoff/arofe.toml", ROOT)
+    print(settings)
+    assert settings == {"freq": 950e6, "t0": 50.5e-9, "cycles": 95, "final_windows": 4, "hop": 10e-9,
+                        "tol_db": 0.5}
+    (tmp_path / "bare.toml").write_text('[[bench]]\nname = "wake"\ndeck = "benches/wake.spice"\n')
+    with pytest.raises(ValueError, match="no wake bench"):
+        wake_settings("bare.toml", tmp_path)
+    (tmp_path / "short.toml").write_text('[[bench]]\nname = "wake"\npost = "python3 -m arofe.settle x --t0 50n"\n')
+    with pytest.raises(ValueError, match="lacks --freq, --cycles"):
+        wake_settings("short.toml", tmp_path)
