@@ -219,9 +219,13 @@ PD is low, the sequencer returns to code 7 and drops READY at once, and it
 applies the code again three edges after ``ok`` returns. Code changes while
 READY is high are passed through on the next rising edge.
 
-The specification's wake-up row counts from the release of PD until a 950 MHz
-tone's gain at code 0 is within 0.5 dB of its final value. The output is
-usable from that point. Wait for READY before you start a measurement.
+The wake-up row of the characteristics counts from the release of PD until a
+950 MHz tone's gain at code 0 is within 0.5 dB of its final value. Note that
+READY follows the code by a fixed 4 cycles and does not watch the output. In
+the sign-off run the gain settled before READY at tt and at the fast corners,
+but up to 0.05 us after it at the slow corners. If your first measurement
+needs the full gain accuracy, start it 1 us after the release of PD, which is
+the limit of that row.
 
 Electrical characteristics
 --------------------------
