@@ -358,7 +358,7 @@ def plot_noise(path, mhz, nf):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
     axes.plot(mhz, nf, marker="o", markersize=3, linewidth=1.4)
-    axes.axhline(7, color="black", linestyle="--", linewidth=0.8)
+    axes.axhline(7, color="black", linestyle=":", linewidth=1.0)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Noise figure (dB)")
     axes.set_xlim(950, 2150)
@@ -376,7 +376,7 @@ def plot_steps(path, corner):
         axes.plot(corner.freq / 1e6, step, color=colours[code], linewidth=1.4, label=f"{code} to {code + 1}",
                   linestyle="--" if code >= 4 else "-")
     for limit in (STEP_MIN_DB, STEP_MAX_DB):
-        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+        axes.axhline(limit, color="black", linestyle=":", linewidth=1.0)
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Step (dB)")
     axes.set_xlim(950, 2150)
@@ -591,7 +591,10 @@ def main(argv=None):
     found = summaries(rows, run_data)
     progress(f"{sum(summary.measured for summary in found)} of {len(found)} rows measured in the sign-off run "
              f"of {run_data.date}")
-    corners = read_runs(args.sweep, CORNERS)
+    try:
+        corners = read_runs(args.sweep, CORNERS)
+    except (OSError, raw.RawError) as error:
+        raise type(error)(f"{error}; run `make sweep-gain` first") from error
     sweep_date = corners[0].date
 
     # rerun the curve benches at tt

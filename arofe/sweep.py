@@ -232,8 +232,7 @@ def write_rst(path, corners, source):
     for corner in corners:
         title = f"Corner {corner.name}"
         lines += [title, "-" * len(title), "", *corner_table(corner)]
-    lines += ["The gain of every code against frequency is plotted in ``doc/sweep_gain.png``.", "",
-              ".. image:: sweep_gain.png", ""]
+    lines += [".. figure:: sweep_gain.png", "", "   Gain of every code against frequency, tt bold.", ""]
     Path(path).write_text("\n".join(lines))
     return found
 

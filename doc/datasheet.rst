@@ -179,7 +179,8 @@ follows, so you only need to write the 3-bit code.
      - 21
 
 The steps are untrimmed. Their spread over the band, the corners and mismatch
-is given in the characteristics below and in ``doc/sweep_gain.rst``.
+is given in the characteristics below, and every code at every corner in the
+record of the eight-code band sweep.
 
 Power-down and wake-up
 ----------------------
@@ -241,15 +242,19 @@ the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
 
 .. figure:: datasheet_gain_s11.png
 
-   Gain and S11 of every code. The dashed line is the -7 dB limit on S11 at code 0.
+   Gain and S11 of every code, codes 4 to 7 dashed. The dotted line is the -7 dB limit on S11 at
+   code 0. Codes 0 to 3 nearly share one S11 curve and codes 4 to 7 another, because the input step sets
+   the match.
 
 .. figure:: datasheet_nf.png
 
-   Noise figure at code 0. The dashed line is the 7 dB limit.
+   Noise figure at code 0. The dotted line is the 7 dB limit.
 
 .. figure:: datasheet_steps.png
 
-   Adjacent steps, gain at code n less gain at code n + 1. The dashed lines are the 2.4 and 3.6 dB limits.
+   Adjacent steps, gain at code n less gain at code n + 1, steps from codes 4 to 6 dashed. The steps
+   that differ only in the input step lie on top of each other (0 to 1 and 4 to 5, for example).
+   The dotted lines are the 2.4 and 3.6 dB limits.
 
 .. figure:: datasheet_wake.png
 
@@ -257,7 +262,9 @@ the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
    output swing of a -40 dBm tone at 950 MHz and the red line its amplitude over windows of 95
    cycles.
 
-The gain of every code at all five corners is plotted in ``doc/sweep_gain.png``.
+.. figure:: sweep_gain.png
+
+   Gain of every code at the five corners, tt bold.
 
 Layout
 ------
