@@ -16,7 +16,7 @@ module sequencer (
     logic [1:0] release_sync;
     logic [3:0] hold_count;
     logic [1:0] ok_sync;
-    logic [2:0] settle_count;
+    logic [3:0] settle_count;
     logic       hold_done;
     logic       apply;
 
@@ -58,14 +58,15 @@ module sequencer (
         end
 
     // Raise ready after the settling cycles
+    // Eight cycles cover the gain settling after the code, which takes up to 0.2 us at ss.
     always_ff @(posedge clk or posedge halt)
         if (halt) begin
-            settle_count <= 3'd0;
+            settle_count <= 4'd0;
             ready        <= 1'b0;
         end else if (apply) begin
-            if (!settle_count[2])
-                settle_count <= settle_count + 3'd1;
-            ready <= settle_count[2];
+            if (!settle_count[3])
+                settle_count <= settle_count + 4'd1;
+            ready <= settle_count[3];
         end
 
 endmodule

@@ -15,7 +15,7 @@ module sequencer_model (
 
     localparam int SYNC_EDGES  = 2;
     localparam int HOLD_EDGES  = 8;
-    localparam int READY_EDGES = 4;
+    localparam int READY_EDGES = 8;
     localparam int SATURATION  = 1000;
 
     int         since_release;

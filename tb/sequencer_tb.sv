@@ -9,7 +9,8 @@ module sequencer_tb;
     localparam int      MAX_HALF_CYCLES = 40000;
     localparam int      MAX_REPORTS     = 20;
     localparam int      APPLY_EDGE      = 11;
-    localparam int      READY_EDGE      = 15;
+    localparam int      READY_EDGE      = 19;
+    localparam int      APPLY_TO_READY  = READY_EDGE - APPLY_EDGE;
     localparam int      OK_TO_APPLY     = 3;
 
     logic       clk      = 1'b0;
@@ -166,9 +167,9 @@ module sequencer_tb;
         if (value != 3'd7 && apply_edge != apply_expected)
             report($sformatf("code %0d applied at edge %0d, expected %0d",
                              value, apply_edge, apply_expected));
-        if (ready_edge != apply_expected + 4)
+        if (ready_edge != apply_expected + APPLY_TO_READY)
             report($sformatf("ready rose at edge %0d, expected %0d",
-                             ready_edge, apply_expected + 4));
+                             ready_edge, apply_expected + APPLY_TO_READY));
     endtask
 
     // Change the code at random
