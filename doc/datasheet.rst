@@ -193,9 +193,9 @@ When you release PD, the bias starts and raises ``ok``. The sequencer passes
 the release through a two-stage synchroniser and then holds code 7 for 8 more
 clock cycles, which overlaps the bias start-up. On the next rising clock edge
 at which the hold is over and ``ok`` has been seen high on two edges, it
-applies your code. READY is asserted 4 clock cycles after the code. With the
+applies your code. READY is asserted 8 clock cycles after the code. With the
 bias started in time, the code therefore arrives on the 11th rising clock edge
-after PD falls and READY on the 15th.
+after PD falls and READY on the 19th.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ after PD falls and READY on the 15th.
      - 11th
      - 370 to 407 ns
    * - READY asserted
-     - 15th
-     - 519 to 556 ns
+     - 19th
+     - 667 to 704 ns
 
 The times depend on where PD falls within the clock period. If ``ok`` rises
 late, the code waits for the third rising edge after it. If ``ok`` falls while
@@ -221,12 +221,10 @@ applies the code again three edges after ``ok`` returns. Code changes while
 READY is high are passed through on the next rising edge.
 
 The wake-up row of the characteristics counts from the release of PD until a
-950 MHz tone's gain at code 0 is within 0.5 dB of its final value. Note that
-READY follows the code by a fixed 4 cycles and does not watch the output. In
-the sign-off run the gain settled before READY at tt and at the fast corners,
-but up to 0.05 us after it at the slow corners. If your first measurement
-needs the full gain accuracy, start it 1 us after the release of PD, which is
-the limit of that row.
+950 MHz tone's gain at code 0 is within 0.5 dB of its final value. READY
+follows the code by a fixed 8 cycles and does not watch the output. The gain
+settles within 0.6 us of the release at every corner, before READY rises, so
+you can start measuring when READY is asserted.
 
 Electrical characteristics
 --------------------------

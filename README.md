@@ -29,9 +29,10 @@ cascode node cancels part of the load capacitance to hold the gain flat to
 | sequencer | rtl/sequencer.sv | Wake-up sequencer on the 27 MHz clock |
 
 Code n attenuates by 3n dB. The input step is on for codes 4 to 7, and the
-rear attenuator takes n mod 4. After PD falls, the sequencer holds code 7 for
-8 clock cycles and until the bias reports `ok`, then applies the code and
-raises `ready` 4 cycles later.
+rear attenuator takes n mod 4. After PD falls, the sequencer synchronises the
+release in two clock cycles and holds code 7 for 8 more and until the bias
+reports `ok`. It then applies the code and raises `ready` 8 cycles later, once
+the gain has settled.
 
 ## Results
 
