@@ -237,6 +237,16 @@ device group by its model, gate and channel nets and sums or takes the worst
 over the fingers, and the stability bench cuts s3 at every MIM on it. The
 internal nets that the benches use are labelled in the layout.
 
+READY rose before the gain had settled
+--------------------------------------
+
+READY followed the code by 4 clock cycles (148 ns). In the wake runs of
+2026-12-23 at ss_cold and ss_hot the 950 MHz gain came within 0.5 dB of its
+final value 0.59 and 0.60 us after the release of PD, about 0.05 us after
+READY. The gain after a code change settles through the rear coupling MIM and
+the s2d gate feed, which are slowest at ss. READY now follows the code by 8
+cycles (296 ns), at the 19th rising clock edge after PD falls.
+
 Flow reports that could not tell a miss from a pass
 ---------------------------------------------------
 
