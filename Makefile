@@ -84,8 +84,18 @@ signoff: all
 
 check: all test signoff
 
+# Model at every corner, its table and its Touchstone files
+model: all
+	@for corner in $(CORNERS); do \
+	  echo "model bench at $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	  mkdir -p build/model/touchstone/$$corner; \
+	  cp build/model/$$corner/spec/model/$$corner/model_code*.s2p build/model/touchstone/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m arofe.model table build/model --corners $(CORNERS)
+
 # Parts of the flow not built yet
-model sweep-gain datasheet:
+sweep-gain datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -93,10 +93,12 @@ def noise_correlation(z, input_psd, output_psd, terminated):
     for index in range(len(z)):
         rows = []
         values = []
+        scale = 0
         for termination, psd in terminated:
             k = termination_gain(z[index:index + 1], np.atleast_1d(termination)[index])[0]
             rows.append([k.real, -k.imag])
             values.append((output_psd[index] + abs(k) ** 2 * input_psd[index] - psd[index]) / 2)
+            scale = max(scale, output_psd[index], abs(k) ** 2 * input_psd[index], psd[index])
         rows = np.array(rows)
         values = np.array(values)
         solution, _, rank, _ = np.linalg.lstsq(rows, values, rcond=None)
@@ -104,10 +106,9 @@ def noise_correlation(z, input_psd, output_psd, terminated):
             raise ValueError("the terminations do not separate the real and imaginary correlation")
 
         # a third termination must agree with the first two
-        misfit = np.max(np.abs(rows @ solution - values)) * 2
-        if misfit > MISFIT * output_psd[index]:
-            raise ValueError(f"the terminated noise runs disagree by {misfit / output_psd[index]:.2e} "
-                             f"of the open-circuit output noise")
+        misfit = np.max(np.abs(rows @ solution - values)) * 2 / scale
+        if misfit > MISFIT:
+            raise ValueError(f"the terminated noise runs disagree by {misfit:.2e} of the largest noise term")
         cross[index] = solution[0] + 1j * solution[1]
 
     noise = np.zeros((len(z), 2, 2), dtype=complex)
@@ -229,8 +230,8 @@ def subset(freq, points):
     return np.array(indices)
 
 
-def load_summaries(folder):
-    """Read every corner's summary under folder (signoff's out folders, one a corner)."""
+def load_summaries(folder, corners=None):
+    """Read each corner's summary under folder, which holds one signoff out folder a corner."""
     summaries = sorted(Path(folder).glob(f"*/spec/model/*/{SUMMARY}"))
     if not summaries:
         raise ValueError(f"no {SUMMARY} under {folder}")
@@ -240,6 +241,13 @@ def load_summaries(folder):
             loaded.append(json.loads(path.read_text()))
         except json.JSONDecodeError as error:
             raise ValueError(f"{path}: {error}") from error
+    if corners:
+        found = {summary.get("corner") for summary in loaded}
+        missing = [corner for corner in corners if corner not in found]
+        if missing:
+            raise ValueError(f"no model run under {folder} for {', '.join(missing)}")
+        loaded = sorted((summary for summary in loaded if summary.get("corner") in corners),
+                        key=lambda summary: corners.index(summary["corner"]))
     return loaded
 
 
@@ -270,8 +278,9 @@ def main(argv=None):
                                      description="Print the model's figures from the model bench's runs.")
     parser.add_argument("action", choices=["table"])
     parser.add_argument("folder", help="folder that holds one signoff out folder a corner")
+    parser.add_argument("--corners", nargs="+", help="corners that must all be present, in table order")
     args = parser.parse_args(argv)
-    summaries = load_summaries(args.folder)
+    summaries = load_summaries(args.folder, args.corners)
     note(f"{len(summaries)} corners under {args.folder}")
     print(table(summaries))
 

@@ -27,7 +27,7 @@ DC_BLOCK = 100e-9
 
 # Port 1 terminations for the noise runs, series R (noiseless) and C
 OPEN = (1e12, 1e-12)
-TERMINATIONS = {"resistive": (300.0, DC_BLOCK), "low": (30.0, DC_BLOCK), "capacitive": (1e-3, 1e-12)}
+TERMINATIONS = {"resistive": (300.0, DC_BLOCK), "mixed": (30.0, 3e-12), "capacitive": (1e-3, 1e-12)}
 
 
 @dataclass
@@ -47,7 +47,12 @@ class Block:
 
 
 def blocks():
-    """Return the block runs of the deck, each an isolated circuit with two ports."""
+    """Return the block runs of the deck, each an isolated circuit with two ports.
+
+    The LNA and s2d each get a bias block of their own, with its other output left
+    open. That output only feeds its own mirror device, so the reference does not move.
+    s2d's port 2 is the quad's differential input, with a second fixture as its load.
+    """
     found = [Block("fixture", "fx_src", "fx_port", ("fx_rfin",),
                    ["xfx fx_src fx_rfin fx_outp fx_outn vdd 0 0 fx_port fixture_port"],
                    {"rfin": "fx_rfin"})]
@@ -158,6 +163,8 @@ def block_deck(setting, found):
              "vdd vdd 0 {vdd}"]
 
     # blocks, each with its injections, port 1 termination and DC returns
+    # The 1 Gohm returns give the AC-coupled ports a DC level. They and the terminations
+    # are noiseless so that the noise runs see the block alone.
     for block in found:
         lines.append(f"\n* {block.name}")
         lines += block.lines
@@ -314,7 +321,11 @@ def stage_lines(stage, prefix, source, load, amplitude):
 
 
 def series_impedance(name, first, last, impedance):
-    """Return R and L or C in series from first to last, with a DC block, for one frequency."""
+    """Return R and L or C in series from first to last, with a DC block, for one frequency.
+
+    The DC block keeps the stage's operating point, since the LNA's output and the
+    s2d's input sit away from 0 V.
+    """
     if not np.isfinite(impedance) or impedance.real <= 0:
         raise ValueError(f"{name}: impedance {impedance:.4g} has no positive resistance")
     omega = 2 * np.pi * CENTRE
