@@ -401,7 +401,6 @@ def main(argv=None):
                      for name, run_data in runs.items()}
 
     # gain of every code, and its error at 1550 MHz
-    gain_index = model.subset(band, [GAIN_FREQ])[0]
     spot_gain = model.subset(spot, [GAIN_FREQ])[0]
     gains = []
     for code in range(model.CODES):

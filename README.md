@@ -60,7 +60,7 @@ planted layout fault is caught.
 | Bias start-up | at most 300 ns | | 119 ns (ss_hot) | met, schematic |
 | Power-down current at ff_hot | at most 2 uA | | 0.92 uA | met, stretch |
 | Sequencer bench failures, unknown outputs | 0 | 0, 0 | | met |
-| Model against transistors | at most 0.5 dB | | | not built |
+| Model against transistors, gain at 1550 MHz | at most 0.5 dB | 0.0001 dB | 0.0001 dB | met, model |
 | Sequencer slack and routing | no negative slack, no violation | | | not built |
 
 The project's own rows hold at every corner as well: M1 runs 6.7 to 9.6 mA,
@@ -111,11 +111,11 @@ The planted faults run with them.
 | `make layout` | Draws att_in and the LNA, runs their sign-off (DRC, LVS, extraction) and prints the tt figures of the chain on the extractions |
 | `make layout-png` | Pictures of the drawn blocks in doc/ |
 | `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
+| `make model` | The model bench at each corner, a table of the model's gain, steps, NF and IIP3, and its Touchstone files in build/model/touchstone/ |
 | `make test` | The Python tests |
 | `make check` | Everything that CI runs |
 
-`make model`, `make sweep-gain` and `make datasheet` are not built yet and say
-so.
+`make sweep-gain` and `make datasheet` are not built yet and say so.
 
 ## Benches
 
@@ -143,6 +143,7 @@ the source's open-circuit voltage.
 | att_in_step | the 12 dB input step at the LNA input (signoff/att_in.toml) |
 | switches | resistance of every attenuator switch |
 | seqsim | sequencer testbench failures and unknown outputs |
+| model | gain_error_db against the transistor chain for each code at 1550 MHz, and the model's own model_gain_db, model_step_db, model_nf_db and model_iip3_dbm |
 
 The extractors in the Python package `arofe` read the raw files that the decks
 write. The wake and chain benches run the sequencer in Icarus through ngspice's
@@ -151,6 +152,44 @@ feedback node in a copy of the netlist under test, at every MIM on it. The
 operating-point bench finds each device group by its model, gate and channel
 nets (benches/lnaop.devices), so it reads the extracted fingers as well as the
 schematic devices.
+
+## Model
+
+The model in `arofe/model.py` cascades two-port networks (scikit-rf) that come
+from runs of each block at the corner. The model bench (`python3 -m
+arofe.modelbench`) simulates every block alone through the netlist under test:
+the fixture from its source resistor to rfin, att_in in both states, the LNA
+with its own bias block, att_rear in each of its four states, and s2d with the
+fixture's quad and IF ports as its load. A block's Z-parameters come from AC
+current injected at each port in turn, so no source or load disturbs its bias.
+Its noise comes from .noise at both ports with the other port open, and with
+port 1 closed by three noiseless terminations, which give the correlation of
+the two noise voltages. The wire loads of blocks/arofe.spice are placed with
+the block that drives each net. IIP3 at code 0 is the in-phase cascade of each
+stage's own IIP3, which a short two-tone run at 960 and 980 MHz measures with
+the stage between R, L or C equivalents of its neighbours at 970 MHz.
+
+The same deck runs the whole transistor chain at all eight codes, and the
+bench prints the model's gain error against it at 1550 MHz. The model's steps
+are a project row of their own (model_step, 2.4 to 3.6 dB). The figures below
+are from `signoff sim` of the model bench at each corner, with att_in and the
+LNA extracted.
+
+| Corner | Worst gain error | Model steps, 950 to 2150 MHz | Model NF at 1550 MHz | Noise bench NF at 1550 MHz | Model IIP3 | Transistor IIP3 |
+|---|---|---|---|---|---|---|
+| tt | 0.0001 dB | 2.78 to 3.19 dB | 4.71 dB | 4.85 dB | -3.0 dBm | -2.9 dBm |
+| ss_cold | 0.0001 dB | 2.75 to 3.32 dB | 3.97 dB | 4.13 dB | -6.0 dBm | -5.9 dBm |
+| ss_hot | 0.0001 dB | 2.75 to 3.28 dB | 5.56 dB | 5.67 dB | -4.7 dBm | IIP3_SS_HOT |
+| ff_cold | 0.0001 dB | 2.78 to 3.29 dB | 4.09 dB | 4.24 dB | -4.3 dBm | IIP3_FF_COLD |
+| ff_hot | 0.0001 dB | 2.84 to 3.20 dB | 5.91 dB | 6.02 dB | +1.1 dBm | IIP3_FF_HOT |
+
+The gain error is that of a linear cascade of the same devices at the same
+operating points, so it stays far under the 0.5 dB row. The model's NF reads
+0.1 to 0.16 dB under the noise bench's. Note that ngspice 45 takes a
+resistor's instance temp as an offset from TNOM in its noise, so the fixture's
+source resistor (temp=16.85) makes the noise of 43.85 C at every corner, not
+290 K. The model refers its NF to a 290 K source, as the specification
+defines it, so the noise bench's NF is high by that amount.
 
 ## Layout
 
