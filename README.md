@@ -179,12 +179,13 @@ LNA extracted.
 |---|---|---|---|---|---|---|
 | tt | 0.0001 dB | 2.78 to 3.19 dB | 4.71 dB | 4.85 dB | -3.0 dBm | -2.9 dBm |
 | ss_cold | 0.0001 dB | 2.75 to 3.32 dB | 3.97 dB | 4.13 dB | -6.0 dBm | -5.9 dBm |
-| ss_hot | 0.0001 dB | 2.75 to 3.28 dB | 5.56 dB | 5.67 dB | -4.7 dBm | IIP3_SS_HOT |
-| ff_cold | 0.0001 dB | 2.78 to 3.29 dB | 4.09 dB | 4.24 dB | -4.3 dBm | IIP3_FF_COLD |
-| ff_hot | 0.0001 dB | 2.84 to 3.20 dB | 5.91 dB | 6.02 dB | +1.1 dBm | IIP3_FF_HOT |
+| ss_hot | 0.0001 dB | 2.75 to 3.28 dB | 5.56 dB | 5.67 dB | -4.7 dBm | -4.3 dBm |
+| ff_cold | 0.0001 dB | 2.78 to 3.29 dB | 4.09 dB | 4.24 dB | -4.3 dBm | -4.2 dBm |
+| ff_hot | 0.0001 dB | 2.84 to 3.20 dB | 5.91 dB | 6.02 dB | +1.1 dBm | +1.3 dBm |
 
-The gain error is that of a linear cascade of the same devices at the same
-operating points, so it stays far under the 0.5 dB row. The model's NF reads
+The transistor IIP3 is that of the iip3 bench at each corner. The gain error
+is that of a linear cascade of the same devices at the same operating points,
+so it stays far under the 0.5 dB row. The model's NF reads
 0.1 to 0.16 dB under the noise bench's. Note that ngspice 45 takes a
 resistor's instance temp as an offset from TNOM in its noise, so the fixture's
 source resistor (temp=16.85) makes the noise of 43.85 C at every corner, not
