@@ -267,7 +267,7 @@ def table(summaries):
                 nf = f"{summary['nf_1550_db']:.2f}" if code == 0 else ""
                 iip3 = f"{summary['iip3_dbm']:.2f}" if code == 0 else ""
                 lines.append(f"| {corner} | {code} | {row['model_db']:.2f} | {row['chain_db']:.2f} "
-                             f"| {row['model_db'] - row['chain_db']:+.2f} | {step} | {error} | {nf} | {iip3} |")
+                             f"| {row['model_db'] - row['chain_db']:+.3f} | {step} | {error} | {nf} | {iip3} |")
         except (KeyError, TypeError, IndexError) as error:
             raise ValueError(f"summary of corner {summary.get('corner', '?')} is incomplete: {error}") from error
     return "\n".join(lines)

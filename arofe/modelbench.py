@@ -323,8 +323,8 @@ def stage_lines(stage, prefix, source, load, amplitude):
 def series_impedance(name, first, last, impedance):
     """Return R and L or C in series from first to last, with a DC block, for one frequency.
 
-    The DC block keeps the stage's operating point, since the LNA's output and the
-    s2d's input sit away from 0 V.
+    The DC block keeps the stage's operating point, since the LNA's output sits well
+    above 0 V.
     """
     if not np.isfinite(impedance) or impedance.real <= 0:
         raise ValueError(f"{name}: impedance {impedance:.4g} has no positive resistance")

@@ -268,7 +268,7 @@ def test_table_from_summaries(tmp_path, cli):
     rows = [line for line in done.stdout.splitlines() if line.startswith("| tt |")]
     print(rows[0])
     assert len(rows) == 8
-    assert rows[0].split("|")[3:10] == [" 15.00 ", " 15.10 ", " -0.10 ", " 3.10 ", " +0.10 ", " 4.70 ", " -3.00 "]
+    assert rows[0].split("|")[3:10] == [" 15.00 ", " 15.10 ", " -0.100 ", " 3.10 ", " +0.10 ", " 4.70 ", " -3.00 "]
     assert rows[1].split("|")[6:8] == [" 2.90 ", " -0.10 "]
 
     # a summary cut short fails
