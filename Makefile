@@ -104,17 +104,22 @@ check: all test signoff
 
 # Gain and S11 of all eight codes over the band at every corner, outside CI
 sweep-gain: all
-	signoff sim sweep/sweep.toml sweep --corner $$(echo $(CORNERS) | tr ' ' ,) --samples 0 -j 2 --out build/sweep
+	signoff sim sweep/sweep.toml sweep --corner $$(echo $(CORNERS) | tr ' ' ,) --samples 0 -j $(JOBS) --out build/sweep
 	$(PYTHON) -m arofe.sweep build/sweep/spec/sweep --corners $(CORNERS) --rst doc/sweep_gain.rst --png doc/sweep_gain.png
 
 # Datasheet tables and curves from the last whole sign-off run
 datasheet: all
 	$(PYTHON) -m arofe.datasheet
 
-# Parts of the flow not built yet
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Model at every corner, its table and its Touchstone files
+model: all
+	@for corner in $(CORNERS); do \
+	  echo "model bench at $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	  mkdir -p build/model/touchstone/$$corner; \
+	  cp build/model/$$corner/spec/model/$$corner/model_code*.s2p build/model/touchstone/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m arofe.model table build/model --corners $(CORNERS)
 
 clean:
 	rm -rf build
