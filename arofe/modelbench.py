@@ -434,7 +434,7 @@ def main(argv=None):
     # noise figure at code 0
     noisy_chain = model.cascade([spot_networks[name] for name in code_blocks(0)])
     nf = model.noise_figure_db(noisy_chain, source_ohm)
-    chain_nf = 10 * np.log10(chain_inoise ** 2 / (4 * model.K_BOLTZMANN * model.T0 * source_ohm))
+    chain_nf = 10 * np.log10(1 + chain_inoise ** 2 / (4 * model.K_BOLTZMANN * model.T0 * source_ohm))
     for freq, value, transistor in zip(spot, nf, chain_nf):
         note(f"code 0 at {freq / 1e6:.0f} MHz, transistor chain {transistor:.3f} dB")
         print_figure("model_nf_db", value)

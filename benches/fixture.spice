@@ -1,8 +1,10 @@
 * Tuner fixture around the front end
 .subckt fixture src rfin outp outn lop lon vss rif=50
 
-* 75 ohm cable source at 290 K
-Rsource src port 75 temp=16.85
+* 75 ohm cable source, noiseless
+* ngspice 45 takes a resistor's instance temp as an offset from TNOM in its noise, so temp=16.85
+* made 43.85 C at every corner. The noise bench adds the source's 290 K noise itself.
+Rsource src port 75 noisy=0
 
 * bond wire, 1 nH with Q of 30 at 1550 MHz
 Lbond port bond 1n

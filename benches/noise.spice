@@ -24,7 +24,7 @@ xdut rfin outp outn pd ok step thru r3 r6 r9 vdd 0 arofe
 noise v(outp,outn) vsrc lin 13 950meg 2150meg
 setplot noise1
 let fourktr = 4*1.380649e-23*290*75
-let nf = 10*log10(inoise_spectrum^2/fourktr)
+let nf = 10*log10(1 + inoise_spectrum^2/fourktr)
 let k = 0
 while k < length(nf)
   let f = real(frequency[k])/1e6
