@@ -247,6 +247,44 @@ READY. The gain after a code change settles through the rear coupling MIM and
 the s2d gate feed, which are slowest at ss. READY now follows the code by 8
 cycles (296 ns), at the 19th rising clock edge after PD falls.
 
+Source noise at 43.85 C
+-----------------------
+
+The model's noise figure, a cascade of the blocks' noise matrices behind a
+290 K source, sat 0.10 to 0.16 dB under the noise bench at every corner. Runs
+of a lone resistor showed the cause: ngspice 45 takes a resistor's instance
+``temp`` as an offset from TNOM when it computes the resistor's noise, so the
+fixture's ``temp=16.85`` made the 75 ohm source noisy at 43.85 C at every
+corner, and the bench's noise figure was high by that amount. The source
+resistor is now noiseless, and the noise bench adds the 290 K source noise in
+its formula, NF = 1 + inoise^2 / (4 k T0 Rs). The bench and the model then
+agree to 0.001 dB (``signoff sim signoff/arofe.toml noise model --corner tt``,
+4.62 to 5.08 dB).
+
+Model noise runs checked against a blind termination
+----------------------------------------------------
+
+Each block's noise matrix is solved from runs with the ports open and closed
+by two terminations, and a third termination checks the result. The check was
+first scaled to the open-circuit output noise, which is tiny for the fixture
+(only the bond wire's 0.32 ohm), so it failed on a correct run. It is now
+scaled to the largest term of each equation. The first third termination,
+30 ohm, lay in line with the 300 ohm one for a real Z11, so a wrong
+capacitive run passed unseen. It is now 30 ohm with 3 pF.
+
+The 3 dB section's resistor barely sets its step
+------------------------------------------------
+
+The planted fault halves the series resistance of att_rear's 3 dB section
+(four poly units in parallel instead of two, 62 ohm for 123 ohm). Halving the
+units' length took the section only to 80 ohm, because the contact heads do
+not scale. Even halved, the section's resistor moves the step from 3.0 dB to
+about 2.5 dB at tt, because in the band the section's MIMs carry most of the
+current. The fault fails the step rows at ff_cold only, where the lowest step
+reads 2.37 dB for the 2.4 dB limit, in the transistors and in the model alike.
+The design keeps this property, since it makes the steps depend on MIM ratios
+that match well.
+
 Flow reports that could not tell a miss from a pass
 ---------------------------------------------------
 
