@@ -15,7 +15,7 @@ XMa dn ga tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=1
 XMb dp vb tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* tail, 40 times the bias diode
+* tail, 53 times the bias diode
 XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=460 l=0.3 nf=46 ad=133.4 as=133.4 pd=946.7 ps=946.7
 
 * PMOS pair on the same current
@@ -70,8 +70,8 @@ XCon2 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCon3 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * tail bias
-XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=11.43 l=0.3 ad=3.31 as=3.31 pd=23.44 ps=23.44
-* half the diode current is enough for the gate bias
+XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8.61 l=0.3 ad=2.5 as=2.5 pd=17.8 ps=17.8
+* 50 uA is enough for the gate bias
 XMc pb ib vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.3 ad=1.66 as=1.66 pd=12.02 ps=12.02
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMpc vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
