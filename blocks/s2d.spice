@@ -70,7 +70,7 @@ XCon2 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCon3 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * tail bias
-XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8.61 l=0.3 ad=2.5 as=2.5 pd=17.8 ps=17.8
+XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8.66 l=0.3 ad=2.51 as=2.51 pd=17.9 ps=17.9
 * 50 uA is enough for the gate bias
 XMc pb ib vss vss sky130_fd_pr__nfet_01v8 w=5.72 l=0.3 ad=1.66 as=1.66 pd=12.02 ps=12.02
 XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
