@@ -45,8 +45,8 @@ xtrr trim vss vss sky130_fd_pr__res_high_po w=1.41 l=44
 xtrs ib_lna trim vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * s2d bias output
-* Two units less 2/3 of the trim diode give 75 uA at tt. A plain copy of the core rose
-* 60% from high to low poly at ss and 85 C and pulled the s2d drains onto its pair's Vdsat.
+* Two units less 2/3 of the trim diode's current give 75 uA at tt. A plain copy of the
+* core ran 60% higher with low poly at ss and 85 C, and the s2d pair lost its headroom there.
 xos2d1 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xos2d2 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 20/1 in the diode's 10 um fingers
