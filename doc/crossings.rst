@@ -63,9 +63,12 @@ At every crossing the LNA loop keeps at least 92.8 deg of phase margin and
 0.0015 of its first deviation 300 ns later (x_ff_high_rc_hot), against the
 0.1 of row ``s2d_cm_kick`` (``signoff sim crossings/crossings.toml cmkick``
 at each crossing, run alone on 2026-12-23). The rows for S11, M1's current, the saturation margin and the
-input step are missed at the crossings marked above. They are not mended yet
-and stand in ``signoff/pending`` with their causes: the LNA's feed-forward MIM
-adds input capacitance, the s2d's tail current is not trimmed, and the
-input step moves with the poly against the switch resistance. A hand run of
+input step are missed at the crossings marked above. The s2d pair's margin at x_ss_low_rc_hot was mended
+by a trim on ib_s2d and reads 0.117 V since (``signoff sim
+crossings/crossings.toml sparam lnaop --corner x_ss_low_rc_hot``, run alone on
+2026-12-23). The others stand in ``signoff/pending`` with their causes: the
+LNA's feed-forward MIM adds input capacitance, M1's trim cannot take out both
+the poly and the mobility, and the input step moves with the poly against the
+switch resistance. A hand run of
 the fast, high-poly crossing at 85 C and 1.71 V gave M1 6.25 mA, also under its
 row.

@@ -159,6 +159,20 @@ pair kept 0.11 to 0.16 V above Vdsat at ss_hot. A res_high_po divider now sets
 the gates 31% below the common mode, opened by an nfet in power-down so that it
 draws nothing there, and the pair keeps 0.23 V.
 
+The s2d pair at the crossing of slow devices and low poly
+---------------------------------------------------------
+
+At ss devices with low poly and MIM, 85 C and 1.71 V, the s2d pair kept only
+0.018 V above Vdsat. ib_s2d was a plain copy of the constant-gm core, so it ran
+150 uA there against 94 uA at ss_hot. The slow PMOS loads then needed 64 mV more
+Vsg over a 55 mV larger drop in XRtop, and the 0.69 gate divider passed the
+loss to the drains. Lowering the tail replica's resistor or lifting the divider
+only moved the margin onto the tail at ss_cold or the PMOS at the fast
+crossing. ib_s2d is now two units less 2/3 of the LNA trim diode's current, so
+it follows mobility less, and the tail diode is narrower to hold the tail at
+3.6 mA at tt. The margin there is 0.117 V, and at least 0.117 V at every
+crossing (``signoff sim crossings/crossings.toml lnaop``, 2026-12-23).
+
 Wake-up slowed by the s2d gate feed
 -----------------------------------
 
