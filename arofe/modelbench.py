@@ -467,11 +467,21 @@ def main(argv=None):
     iip3_dbm = model.emf_to_dbm(total, source_ohm)
     print_figure("model_iip3_dbm", iip3_dbm)
 
+    # every code across the band, each stage's own IIP3 held
+    band_iip3 = np.array([model.band_iip3_dbm([band_networks[name] for name in code_blocks(code)], source_ohm, iip3_dbv)
+                          for code in range(model.CODES)])
+    check = band_iip3[0, centre[0]]
+    if not np.isclose(check, iip3_dbm, rtol=0, atol=1e-6):
+        raise ValueError(f"band IIP3 at code 0 and 970 MHz is {check:.4f} dBm, the stage plan gave {iip3_dbm:.4f} dBm")
+    for code in range(model.CODES):
+        note(f"model IIP3 of code {code}: {band_iip3[code].min():.2f} to {band_iip3[code].max():.2f} dBm over the band")
+
     # summary for the table
     summary = {"corner": setting.corner, "source_ohm": source_ohm, "codes": codes,
                "steps_1550_db": [float(value) for value in steps[:, spot_gain]],
                "nf_1550_db": float(nf[spot_gain]), "chain_nf_1550_db": float(chain_nf[spot_gain]),
-               "iip3_dbm": float(iip3_dbm)}
+               "iip3_dbm": float(iip3_dbm),
+               "iip3_band": {"mhz": [float(value) / 1e6 for value in band], "dbm": band_iip3.tolist()}}
     (folder / model.SUMMARY).write_text(json.dumps(summary, indent=1) + "\n")
 
 

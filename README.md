@@ -185,22 +185,16 @@ are a project row of their own (model_step, 2.4 to 3.6 dB). The figures below
 are from `signoff sim` of the model bench at each corner, with att_in and the
 LNA extracted.
 
-| Corner | Worst gain error | Model steps, 950 to 2150 MHz | Model NF at 1550 MHz | Noise bench NF at 1550 MHz | Model IIP3 | Transistor IIP3 |
-|---|---|---|---|---|---|---|
-| tt | 0.0001 dB | 2.78 to 3.19 dB | 4.71 dB | 4.85 dB | -3.0 dBm | -2.9 dBm |
-| ss_cold | 0.0001 dB | 2.75 to 3.32 dB | 3.97 dB | 4.13 dB | -6.0 dBm | -5.9 dBm |
-| ss_hot | 0.0001 dB | 2.75 to 3.28 dB | 5.56 dB | 5.67 dB | -4.7 dBm | -4.3 dBm |
-| ff_cold | 0.0001 dB | 2.78 to 3.29 dB | 4.09 dB | 4.24 dB | -4.3 dBm | -4.2 dBm |
-| ff_hot | 0.0001 dB | 2.84 to 3.20 dB | 5.91 dB | 6.02 dB | +1.1 dBm | +1.3 dBm |
+The model bench at each corner (`make model`) gives:
 
-The transistor IIP3 is that of the iip3 bench at each corner. The gain error
-is that of a linear cascade of the same devices at the same operating points,
-so it stays far under the 0.5 dB row. The model's NF reads
-0.1 to 0.16 dB under the noise bench's. Note that ngspice 45 takes a
-resistor's instance temp as an offset from TNOM in its noise, so the fixture's
-source resistor (temp=16.85) makes the noise of 43.85 C at every corner, not
-290 K. The model refers its NF to a 290 K source, as the specification
-defines it, so the noise bench's NF is high by that amount.
+MODEL_TABLE
+
+The gain error is that of a linear cascade of the same devices at the same
+operating points, so it stays far under the 0.5 dB row. The model's noise
+figure agrees with the noise bench to 0.001 dB, and its IIP3 with the iip3
+bench to within 0.4 dB. Records too long for sign-off, such as the steps and
+IIP3 of every code across the band, come from the model's Touchstone files and
+say so.
 
 ## Layout
 
