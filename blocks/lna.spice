@@ -1,12 +1,15 @@
 * Shunt-feedback LNA with positive-feedback load compensation
 .subckt lna in out ib pd vdd vss
 
-* input coupling, 28 ohm at 950 MHz against the 75 ohm match
-* four 27.43 um units give the capacitance of one 55 um plate
+* input coupling, 19 ohm at 950 MHz against the 75 ohm match
+* Six units are used because the short RF leaves little S11 margin at 950 MHz
+* at the low-MIM corners, where the coupling's reactance adds to the input capacitance.
 XCina g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 XCinb g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 XCinc g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 XCind g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
+XCine g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
+XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 
 * gain stage
 * M1 at gm/Id near 9 and 8 mA keeps Cgs within the rfin budget
@@ -32,10 +35,13 @@ XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.15 nf=15 ad=16.31 as=16
 * two 24.7 um units give the capacitance of one 35 um plate
 XCFa fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 XCFb fb s3 sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
-XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=2.69
+* RF is kept short because the input resistance follows the poly under the
+* constant-gm bias. At l=2.69 it reached 117 ohm at 2150 MHz with ff devices,
+* high poly and 85 C, and S11 missed -7 dB there.
+XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=1.75
 
 * positive feedback onto the cascode node
-* 0.1 pF keeps the loop gain margin above 11.5 dB with the input open
+* 0.1 pF keeps the loop gain margin above 10.5 dB with the input open
 XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output follower, body tied to source in deep n-well

@@ -3,8 +3,8 @@
 source [file join [file dirname [info script]] common.tcl]
 load lna -force
 
-# Input capacitor, four units, top plates g1 and bottom plates in
-mimcolumn XCin 15 16 27.43 27.43 4
+# Input capacitor, six units, top plates g1 and bottom plates in
+mimcolumn XCin 15 16 27.43 27.43 6
 
 # Gain stack: M1 and M2 split in halves around their 1/80 replicas
 place XM1a sky130_fd_pr__nfet_01v8 56 20 w 3.75 l 0.15 nf 40
@@ -135,11 +135,11 @@ mimcolumn XCF 60 75 24.7 24.7 2
 rect metal3 72.9 65.5 100.165 66.5
 
 # Feedback resistor from fb to g1
-place XRF sky130_fd_pr__res_high_po_2p85 40 40 l 2.69
-via12 40.5 37.575
-rect metal3 40.3 37.41 44.3 37.74
-via12 40.0 42.425
-rect metal3 39.835 42.26 40.165 80.3
+place XRF sky130_fd_pr__res_high_po_2p85 40 40 l 1.75
+via12 40.5 38.045
+rect metal3 40.3 37.88 44.3 38.21
+via12 40.0 41.955
+rect metal3 39.835 41.79 40.165 80.3
 via3 40.0 80.0
 rect metal4 39.78 79.6 47.6 80.4
 
