@@ -140,6 +140,26 @@ def test_iip3_cascade_in_both_orders():
         model.cascade_iip3_db([0, 1], [10])
 
 
+def test_stage_input_gains_through_matched_pads():
+    networks = [model.two_port(FREQS, tee(3)), model.two_port(FREQS, tee(6)), model.two_port(FREQS, shunt(Z0))]
+    gains = model.stage_input_gains_db(networks, Z0)
+    print("gains to the stage inputs:", gains[:, 0])
+    half = 20 * np.log10(0.5)
+    assert np.allclose(gains, [[half - 3], [half - 9]], atol=1e-9)
+
+
+def test_band_iip3_follows_the_stage_gains():
+    networks = [model.two_port(FREQS, tee(3)), model.two_port(FREQS, tee(6)), model.two_port(FREQS, shunt(Z0))]
+    half = 20 * np.log10(0.5)
+    for stage_iip3 in ([10.0, 0.0], [0.0, 10.0]):
+        expected = model.emf_to_dbm(model.cascade_iip3_db([half - 3, half - 9], stage_iip3), Z0)
+        result = model.band_iip3_dbm(networks, Z0, stage_iip3)
+        print("stage IIP3", stage_iip3, "chain", result[0], "expected", expected)
+        assert np.allclose(result, expected, atol=1e-9)
+    with pytest.raises(ValueError, match="stages"):
+        model.band_iip3_dbm(networks, Z0, [1.0])
+
+
 def test_emf_and_available_power():
     emf = model.dbm_to_emf(-30, 75)
     assert emf == pytest.approx(24.49e-3, rel=1e-3)
@@ -259,7 +279,8 @@ def test_table_from_summaries(tmp_path, cli):
     summary = {"corner": "tt", "source_ohm": 75.0,
                "codes": [{"model_db": 15.0 - 3 * code, "chain_db": 15.1 - 3 * code} for code in range(8)],
                "steps_1550_db": [3.1, 2.9, 3.0, 3.2, 2.8, 3.0, 3.05], "nf_1550_db": 4.7,
-               "chain_nf_1550_db": 4.85, "iip3_dbm": -3.0}
+               "chain_nf_1550_db": 4.85, "iip3_dbm": -3.0,
+               "iip3_band": {"mhz": [950.0, 1550.0, 2150.0], "dbm": [[-3.0 + 2 * code, -2.5, -2.0] for code in range(8)]}}
     folder = tmp_path / "tt" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     (folder / model.SUMMARY).write_text(json.dumps(summary))
@@ -267,9 +288,19 @@ def test_table_from_summaries(tmp_path, cli):
     assert done.returncode == 0, done.stderr
     rows = [line for line in done.stdout.splitlines() if line.startswith("| tt |")]
     print(rows[0])
-    assert len(rows) == 8
+    assert len(rows) == 16
     assert rows[0].split("|")[3:10] == [" 15.00 ", " 15.10 ", " -0.100 ", " 3.10 ", " +0.10 ", " 4.70 ", " -3.00 "]
     assert rows[1].split("|")[6:8] == [" 2.90 ", " -0.10 "]
+    iip3_rows = rows[8:]
+    assert len(iip3_rows) == 8
+    assert iip3_rows[1].split("|")[3:6] == [" -1.0 ", " -2.5 ", " -2.0 "]
+
+    # a summary without the band IIP3 fails
+    del summary["iip3_band"]
+    (folder / model.SUMMARY).write_text(json.dumps(summary))
+    done = cli("model", "table", tmp_path)
+    assert done.returncode == 1
+    assert "band IIP3" in done.stderr
 
     # a summary cut short fails
     (folder / model.SUMMARY).write_text(json.dumps(summary)[:-20])
@@ -288,7 +319,7 @@ def test_table_needs_every_corner(tmp_path, cli):
     folder = tmp_path / "tt" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     summary = {"corner": "tt", "codes": [{"model_db": 1.0, "chain_db": 1.0}], "steps_1550_db": [],
-               "nf_1550_db": 5.0, "iip3_dbm": -3.0}
+               "nf_1550_db": 5.0, "iip3_dbm": -3.0, "iip3_band": {"mhz": [950.0, 1550.0, 2150.0], "dbm": [[0, 0, 0]]}}
     (folder / model.SUMMARY).write_text(json.dumps(summary))
     done = cli("model", "table", tmp_path, "--corners", "tt", "ss_cold")
     assert done.returncode == 1
