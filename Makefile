@@ -119,7 +119,7 @@ model: all
 	  mkdir -p build/model/touchstone/$$corner; \
 	  cp build/model/$$corner/spec/model/$$corner/model_code*.s2p build/model/touchstone/$$corner/ || exit 1; \
 	done
-	$(PYTHON) -m arofe.model table build/model --corners $(CORNERS)
+	$(PYTHON) -m arofe.model table build/model --corners $(CORNERS) --record doc/model_record.rst
 
 clean:
 	rm -rf build

@@ -159,6 +159,22 @@ pair kept 0.11 to 0.16 V above Vdsat at ss_hot. A res_high_po divider now sets
 the gates 31% below the common mode, opened by an nfet in power-down so that it
 draws nothing there, and the pair keeps 0.23 V.
 
+S11 at the fast, high-poly crossings
+------------------------------------
+
+With ff devices and high poly and MIM, S11 read -6.56 dB at 2150 MHz and
+85 C, against -7.04 dB at the worst sign-off corner. The crossing has less
+capacitance at rfin than ff_cold, so the miss came from the resistive part.
+The constant-gm bias holds gm times R, so the loop gain stays put while RF
+itself rises with the poly, and the input resistance reached 117 ohm. Runs
+with single parts changed showed that the feed-forward MIM (about 150 fF) and
+att_in (about 160 fF) cost the same at every corner. RF is now 1.75 um long
+instead of 2.69 um, and the input coupling has six units instead of four,
+because the shorter RF left the 950 MHz end short at the low-MIM corners. S11
+now reads -8.06 dB at worst (ff_cold) and at least -8.15 dB at every crossing.
+The LNA's IIP3 share rose above its budget too, at some cost in gain, noise
+figure and the loop's gain margin.
+
 The s2d pair at the crossing of slow devices and low poly
 ---------------------------------------------------------
 
