@@ -18,14 +18,14 @@ XMthru in gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=
 * section's loss as much as the through switch moves the through loss over corners, and so
 * that the step moves little with the LNA's input impedance.
 * shunt leg at the pad, 122 ohm poly plus 17 ohm switch
-XRsh1a in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=3.01
-XRsh1b in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=3.01
+XRsh1a in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=2.97
+XRsh1b in sh1 vss sky130_fd_pr__res_high_po w=5.73 l=2.97
 XMsh1 sh1 stepon vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
 * 0.28 pF raises the loss with frequency as the pad and bond wire do in the through state
 XCsh1 in sh1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 * shunt leg at the LNA, 124 ohm poly plus 14 ohm switch
-XRsh2a out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.08
-XRsh2b out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.08
+XRsh2a out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.04
+XRsh2b out sh2 vss sky130_fd_pr__res_high_po w=5.73 l=3.04
 XMsh2 sh2 stepon vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32
 * series leg, 141 ohm poly plus 32 ohm switch, the switch as small as the 45 ohm row allows
 XMser in stepon ser vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16

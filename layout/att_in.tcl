@@ -52,14 +52,14 @@ proc unit {name i l} {
 }
 
 # Pi section resistors in one row, one orientation, dummies at both ends
-unit XRdum0 0 3.01
-unit XRsh1a 1 3.01
-unit XRsh1b 2 3.01
+unit XRdum0 0 2.97
+unit XRsh1a 1 2.97
+unit XRsh1b 2 2.97
 unit XRsera 3 3.68
 unit XRserb 4 3.68
-unit XRsh2a 5 3.08
-unit XRsh2b 6 3.08
-unit XRdum1 7 3.08
+unit XRsh2a 5 3.04
+unit XRsh2b 6 3.04
+unit XRdum1 7 3.04
 
 # buses: in and out above, sh1, ser and sh2 below
 rect metal2 -5.2 2.49 19.2 2.89
