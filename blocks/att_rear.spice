@@ -56,10 +56,13 @@ XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94
 XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=3 ad=10.73 as=10.73 pd=75.74 ps=75.74
 XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.26
 XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
-* 9 dB, 479 ohm poly, 0.55 pF
+* 9 dB, 498 ohm poly, 0.53 pF
+* The 3 to 4 step is the input step less this section, and the section is sized to centre it
+* together with the 2 to 3 step at every corner. Each 0.5 um of MIM side moves the two steps
+* by about 0.28 dB in opposite directions.
 XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
-XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=7.17
-XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.35 l=16.35
+XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 
 * section load
 * Cload, 0.58 pF of MIM, is switched in whenever the through path is off. The s2d input adds
