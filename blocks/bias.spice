@@ -25,24 +25,27 @@ xm3 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16
 xm4 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * LNA bias output
-* Three units less the trim sink give 100 uA at tt. M1 then stays within 6.7 to 9.6 mA
-* at the five corners, where the core alone would spread it from 6 to 11.5 mA.
+* Two units and a narrower third less the trim sink give 99 uA at tt. M1 then stays within
+* 6.67 to 9.5 mA at the five corners, where the core alone would spread it from 6 to 11.5 mA.
 xolna1 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xolna2 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xolna3 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Poly alone moves M1 by a factor of 1.41, which leaves 6% of the 6.4 to 9.6 mA window for
+* transistors, temperature and supply. The 37.7 um unit and the 38.4 um sink centre M1
+* between ss with low poly at -20 C (9.56 mA) and ff with high poly at 85 C and 1.71 V (6.45 mA).
+xolna3 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=37.7 l=1.5 nf=4 ad=5.466 as=8.2 pd=38.86 ps=58.29
 
 * LNA bias trim
 * Two units feed the trim diode, and xtrr draws the diode's Vgs over R from them.
-* xtrs takes 4/3 of the diode's remainder from ib_lna. What reaches the LNA is then
-* a third of the core current plus 4/3 of Vgs over R, which no longer follows mobility.
+* xtrs takes 1.28 times the diode's remainder from ib_lna. What reaches the LNA is then
+* 0.38 of the core current plus 1.28 times Vgs over R, which no longer follows mobility.
 xotr1 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xotr2 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 30/1 runs 35 uA at tt and never less than 10 uA
 xtrd trim trim vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 10.4 kohm takes 63 uA at 0.66 V
 xtrr trim vss vss sky130_fd_pr__res_high_po w=1.41 l=44
-* 40/1 against 30/1 of the diode
-xtrs ib_lna trim vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 38.4/1 against 30/1 of the diode
+xtrs ib_lna trim vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=4 ad=5.568 as=8.352 pd=39.56 ps=59.34
 
 * s2d bias output
 * Two units less 2/3 of the trim diode's current give 75 uA at tt. A plain copy of the
