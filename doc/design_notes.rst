@@ -175,6 +175,36 @@ now reads -8.06 dB at worst (ff_cold) and at least -8.15 dB at every crossing.
 The LNA's IIP3 share rose above its budget too, at some cost in gain, noise
 figure and the loop's gain margin.
 
+The input step and the 3 to 4 step after the shorter RF
+-------------------------------------------------------
+
+The shorter RF lowered the LNA's input resistance, which the unmatched input
+pi sees, so the 12 dB input step rose by about 0.13 dB. With it the 3 to 4
+step (the input step less the rear 9 dB section) reached 3.45 dB at ss_cold and
+3.51 dB under mismatch, past the 3.45 dB budget, while the input step still
+read 11.74 dB at the slow, low-poly crossing at 85 C. att_in's shunt legs are
+now 0.04 um shorter (2.97 and 3.04 um units), which lifts its step to at least
+11.78 dB at every crossing, and the rear 9 dB section is larger (XR9 7.5 um,
+498 ohm, and XC9 16.06 um), which moves about 0.17 dB from the 3 to 4 step into
+the 2 to 3 step. The steps then read 2.74 to 3.32 dB at the corners and 2.72
+to 3.37 dB under mismatch (``signoff sim signoff/arofe.toml steps``,
+2026-12-23). A first fit of the input step, 0.12 um shorter legs, met the
+crossings with more margin but, together with the shorter RF, left too little
+room for the 3 to 4 step.
+
+M1's current at the poly crossings
+----------------------------------
+
+M1 ran 9.64 mA with ss devices and low poly at -20 C, over its 9.6 mA row.
+Split by cause, the poly alone moves M1 by a factor of 1.41, because both trim
+terms follow about 1/R and the core follows closer to R^-1.5. That leaves
+little of the 1.5 window for temperature, devices and supply. The third LNA
+bias unit is now 37.7 um wide instead of 40 um and the trim sink 38.4 um
+instead of 40 um, which leaves the trim diode, its resistor and ib_s2d as they
+were. M1 then reads 9.56 mA at that crossing and 6.45 mA with ff devices and
+high poly at 85 C and 1.71 V, within the row by 0.5% and 0.75%. A
+spread of about 1.48 is the best that these two sizes can reach.
+
 The s2d pair at the crossing of slow devices and low poly
 ---------------------------------------------------------
 
@@ -336,8 +366,8 @@ the first synchroniser stages. The flow pads them by one site on each side
 before every legalisation (detailed placement, clock tree and global route),
 because conb_1 beside some cells breaks the kit's npc.2 rule.
 
-IIP3 shares at ss_hot, attempts
--------------------------------
+IIP3 shares at the slow corners, attempts
+-----------------------------------------
 
 The LNA's own IIP3 share rose from -7.7 to 0.8 dBm at ss_hot, and the share at
 the s2d input from -7.7 to 0.5 dBm, and at ss_cold they read 0.97 and 0.77 dBm, short of their +1 dBm budget at
@@ -353,8 +383,9 @@ These attempts were run on the LNA at the five corners (``signoff sim`` of
 4. RL 25% larger with more current in the PMOS source: 0.24 dB more gain at
    ff_cold but 1.1 dB less IIP3 at ss. Rejected.
 
-The chain's IIP3 is -5.9 dBm at worst, within the -10 dBm limit and the -7 dBm
-stretch row, so the shares stay open against their budget only.
+The shares were met at last by the shorter RF (see S11 at the fast, high-poly
+crossings), which lowers the LNA's loop gain and its input swing at the slow
+corners.
 
 Open against the budgets
 ------------------------
