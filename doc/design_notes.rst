@@ -383,9 +383,8 @@ These attempts were run on the LNA at the five corners (``signoff sim`` of
 4. RL 25% larger with more current in the PMOS source: 0.24 dB more gain at
    ff_cold but 1.1 dB less IIP3 at ss. Rejected.
 
-The shares were met at last by the shorter RF (see S11 at the fast, high-poly
-crossings), which lowers the LNA's loop gain and its input swing at the slow
-corners.
+The shares were met once RF was shortened for S11 (see S11 at the fast,
+high-poly crossings). The mechanism was not traced further.
 
 Open against the budgets
 ------------------------
