@@ -3,7 +3,7 @@
 CODE ?= 0
 CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS = x_ss_cold x_ff_hot_low_vdd x_ss_low_rc_cold x_ss_low_rc_hot x_ff_high_rc_cold x_ff_high_rc_hot
-CROSSING_BENCHES = sparam lnaop stability switches startup cmkick att_in_step
+CROSSING_BENCHES = sparam lnaop stability switches startup cmkick steps att_in_step
 CONFIG = signoff/arofe.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN = att_in lna

@@ -36,54 +36,68 @@ the gain has settled.
 
 ## Results
 
-The figures are from `signoff run signoff/arofe.toml` of 2026-12-23 on this
-design, with att_in and the LNA simulated from their extracted layouts and the
-other blocks from their schematics with junction areas and estimated wire
-loads. The typical corner is tt, 1.8 V and 27 C, and the worst case is taken
-over the five corners of the specification. `signoff/att_in.toml` and
-`signoff/lna.toml` pass DRC, LVS and extraction in the same run, and the LNA's
-planted layout fault is caught.
+Every figure below comes from `signoff run signoff/arofe.toml` of 2026-12-23
+at commit e5e6ea5. That run ended SIGNOFF PASS, with every row of the
+specification met and the four planted faults caught. att_in and the LNA were
+simulated from their extracted layouts, and att_rear, s2d and bias from their
+schematics with junction areas and estimated wire loads. This mix is what the
+Source column calls extracted. The typical corner is tt (1.8 V, 27 C), and the
+worst case is taken over the five corners of the specification.
+`signoff/att_in.toml` and `signoff/lna.toml` passed DRC, LVS and extraction in
+the same run. The datasheet (doc/datasheet.rst) gives minimum, typical and
+maximum for every row.
 
-| Figure | Limit | Typical (tt) | Worst of five corners | Status |
-|---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.9 to 15.4 dB | 12.3 dB (ff_hot) | met, extracted |
-| Noise figure at code 0 | at most 7 dB | 4.8 to 5.2 dB | 6.3 dB (ff_hot) | met, extracted |
-| S11 at code 0 | at most -7 dB | -9.0 to -7.6 dB | -7.04 dB (ff_cold) | met, extracted |
-| Each adjacent step | 2.4 to 3.6 dB | | 2.75 to 3.32 dB | met, extracted |
-| Each step, 30 mismatch samples | 2.4 to 3.6 dB | | 2.67 to 3.37 dB | met, extracted |
-| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -2.9 dBm | -5.9 dBm (ss_cold) | met, extracted |
-| IIP3 stretch | at least -7 dBm | | -5.9 dBm (ss_cold) | met, stretch |
-| Active power | at most 32 mW at tt | 30.6 mW | | met, extracted |
-| PD release to gain settled | at most 1 us | 0.5 us | 0.6 us (ss_hot) | met, extracted |
-| Whole chain with the sequencer, 1550 MHz | at least 10 dB | 15.7 dB | 13.0 dB (ff_hot) | met, extracted |
-| LNA loop phase margin | at least 45 deg | | 89.7 deg (ss_cold) | met, extracted |
-| LNA loop gain margin | at least 10 dB | | 11.5 dB (ss_cold) | met, extracted |
-| Bias start-up | at most 300 ns | | 119 ns (ss_hot) | met, schematic |
-| Power-down current at ff_hot | at most 2 uA | | 0.92 uA | met, stretch |
-| Sequencer bench failures, unknown outputs | 0 | 0, 0 | | met |
-| Model against transistors, gain at 1550 MHz | at most 0.5 dB | 0.0001 dB | 0.0001 dB | met, model |
-| Sequencer slack and routing | no negative slack, no violation | | | not built |
+| Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
+|---|---|---|---|---|---|---|
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.2 to 14.5 dB | 11.26 dB | ff_hot | extracted | met |
+| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.70 dB | ff_hot | extracted | met |
+| S11 at code 0 | at most -7 dB | -10.6 to -9.2 dB | -8.05 dB | ff_cold | extracted | met |
+| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.78 to 3.20 dB | 2.74 to 3.31 dB | ss_hot, ss_cold | extracted | met |
+| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | | 2.72 to 3.38 dB | ss_hot | extracted | met |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.6 dBm | -5.15 dBm | ss_cold | extracted | met |
+| Active power at 1.8 V and 27 C | at most 32 mW | 30.5 mW | | tt | extracted | met |
+| PD release to gain within 0.5 dB, sequencer acting | at most 1 us | 0.50 us | 0.63 us | ss_cold | extracted | met |
+| Whole circuit with the sequencer, 1550 MHz, typical | at least 10 dB | 14.8 dB | | tt | extracted | met |
+| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | 14.8 dB | 11.79 dB | ff_hot | extracted | met |
+| LNA loop phase margin | at least 45 deg | 92.2 deg | 84.4 deg | ss_cold | extracted | met |
+| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.78 dB | ss_cold | extracted | met |
+| Bias start-up after a supply ramp or PD release | at most 300 ns | 93 ns | 128 ns | ss_hot | extracted | met |
+| Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0001 dB | 0.0001 dB | every corner | model | met |
+| Sequencer bench failures | 0 | 0 | | | logic | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | logic | met |
+| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 25.24 ns | | | logic, routed | met |
+| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.205 ns | | | logic, routed | met |
+| Sequencer routed design rule violations | 0 | 0 | | | logic, routed | met |
+| IIP3 stretch | at least -7 dBm | -1.6 dBm | -5.15 dBm | ss_cold | extracted | met |
+| Power-down current stretch, ff_hot | at most 2 uA | | 0.92 uA | ff_hot | extracted | met |
 
-The project's own rows hold at every corner as well: M1 runs 6.7 to 9.6 mA,
-the saturation margins are at least 0.118 V (0.080 V under mismatch), the gain
-with 25 ohm IF ports is at least 11.3 dB, and the switches read at most 13.3
-and 42.0 ohm. The IIP3 shares at the LNA output and at the s2d input miss
-their +1 dBm budget at ss_hot (0.79 and 0.51 dBm) and ss_cold (0.97 and 0.77 dBm). att_in's own input
-step reads 11.79 to 12.01 dB against its 11.75 to 12.25 dB row, and the LNA's
-own gain is at least 10.7 dB against its 10 dB row. The crossings of the ranges
-(doc/crossings.rst) miss four rows, and everything open stands in
-`signoff/pending`.
+The project's own rows hold at every corner too. M1 runs 6.67 to 9.50 mA, the
+saturation margins are at least 0.130 V (0.089 V under mismatch), the gain is at
+least 10.84 dB under mismatch and 10.31 dB with 25 ohm IF ports, and the
+switches read at most 13.3 and 42.0 ohm. The IIP3 shares at the LNA output
+and the s2d input are at least 2.67 and 2.44 dBm against their +1 dBm budget,
+both kicks decay to under 0.002 of their first swing, and every block draws
+under 0.34 uA in power-down. The model's own steps read 2.74 to 3.31 dB. att_in's
+own input step and the LNA's own gain hold their rows in the drawn blocks'
+configurations. The crossings of the ranges (doc/crossings.rst) meet every row.
 
-### Budgets at the typical corner
+### Budgets
 
-| Figure | Budget | tt |
+The architecture sets design targets inside the limits. These are missed, and
+stand in `signoff/pending` with their figures:
+
+| Target | Budget | Figure |
 |---|---|---|
-| Gain at code 0 | 14 to 16 dB | 14.9 to 15.4 dB, met |
-| Noise figure | at most 4.5 dB | 4.8 to 5.2 dB, missed |
-| S11 | at most -10 dB | -7.6 dB, missed (worst-corner budget -8 dB also missed) |
-| IIP3 | at least -5 dBm | -2.9 dBm, met (-5.9 dBm at ss_cold, worst budget -8 dBm met) |
-| Active power | at most 28 mW | 30.6 mW, missed |
-| PD release to gain settled | at most 0.6 us | 0.5 us, met |
+| Gain at code 0, worst | at least 11.5 dB | 11.26 dB at ff_hot |
+| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.70 dB at ff_hot |
+| S11, typical | at most -10 dB | -9.2 dB at tt (the worst-corner budget of -8 dB is met) |
+| Steps, typical and worst | 2.8 to 3.2 dB and 2.7 to 3.3 dB | 2.78 to 3.20 dB at tt, 3.31 dB at ss_cold |
+| LNA loop gain margin | at least 12 dB | 10.78 dB at ss_cold |
+| Active power | at most 28 mW | 30.5 mW |
+
+The other targets are met: IIP3 (-1.6 dBm at tt, -5.15 dBm at worst), the
+settling (0.50 and 0.63 us), the bias start-up (93 and 128 ns), the phase
+margin (84.4 deg), the power-down current (0.92 uA) and the model (0.0001 dB).
 
 ## Set-up and use
 
@@ -121,19 +135,23 @@ row of their own. The planted faults run with them.
 | `make layout` | Draws att_in and the LNA, runs their sign-off (DRC, LVS, extraction) and prints the tt figures of the chain on the extractions |
 | `make layout-png` | Pictures of the drawn blocks in doc/ |
 | `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
-| `make model` | The model bench at each corner, a table of the model's gain, steps, NF and IIP3, and its Touchstone files in build/model/touchstone/ |
+| `make flow` | The sequencer through the OpenROAD flow on sky130hd, with its slack and routing violations |
+| `make model` | The model bench at each corner, a table of the model's gain, steps, NF and IIP3, its Touchstone files in build/model/touchstone/, and doc/model_record.rst |
+| `make sweep-gain` | The eight-code band sweep on the transistors at each corner, recorded in doc/sweep_gain.rst with doc/sweep_gain.png |
+| `make datasheet` | The datasheet's tables and curves, from the last `make signoff` and `make sweep-gain` and fresh tt runs |
 | `make test` | The Python tests |
 | `make check` | Everything that CI runs |
 
-`make sweep-gain` and `make datasheet` are not built yet and say so.
 
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/` around the tuner fixture
-(`benches/fixture.spice`). The fixture holds the 75 ohm source at 290 K, the
+(`benches/fixture.spice`). The fixture holds the 75 ohm source, the
 bond wire (1 nH, 0.32 ohm), 0.2 pF of pad and ESD, the nfet quad and 50 ohm IF
 ports to 0.6 V. Gain is the differential voltage at the quad's input over half
-the source's open-circuit voltage.
+the source's open-circuit voltage. The source resistor is noiseless, and the
+noise bench adds its 290 K noise in the formula, because ngspice 45 takes a
+resistor's instance temperature as an offset from TNOM in its noise.
 
 | Bench | What it prints |
 |---|---|
@@ -152,7 +170,10 @@ the source's open-circuit voltage.
 | lna_gain | the LNA's own gain between its neighbours (signoff/lna.toml) |
 | att_in_step | the 12 dB input step at the LNA input (signoff/att_in.toml) |
 | switches | resistance of every attenuator switch |
+| cmkick | decay of a charge kick into the s2d common mode |
 | seqsim | sequencer testbench failures and unknown outputs |
+| seqflow | the sequencer's worst setup and hold slack over the slow and fast Liberty corners, and its routing violations |
+| sweep | gain and S11 of all eight codes over the band (sweep/sweep.toml, outside CI) |
 | model | gain_error_db against the transistor chain for each code at 1550 MHz, and the model's own model_gain_db, model_step_db, model_nf_db and model_iip3_dbm |
 
 The extractors in the Python package `arofe` read the raw files that the decks
@@ -208,8 +229,33 @@ doc/layout_lna.png (`make layout-png`). A planted fault, the contact of M1's
 gate moved onto its drain net (tests/faults/lna_gate_on_drain.patch), must
 fail the LNA's LVS.
 
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd by one
+script (`flow/run.sh`, configuration in `flow/`). It is timed at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views with a 5% derate
+on cells and nets, on a 60 by 60 um die at a 27 MHz clock. The routed picture
+is doc/layout_sequencer.png, the flow's own image of the routing.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each
+must fail its row at some corner.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| Start-up device of the bias left unconnected | tests/faults/bias_startup_open.patch | bias_startup |
+| Sequencer skips its hold at code 7 | tests/faults/seq_skip_hold.patch | logic_bench |
+| Series resistance of att_rear's 3 dB section halved | tests/faults/rear_section_halved.patch | step, and the model's own model_step |
+| M1's gate contact moved onto its drain net | tests/faults/lna_gate_on_drain.patch | the LNA's LVS |
+
+The halved section resistor moves the step from about 3.0 to 2.5 dB, because
+the section's MIMs carry most of its current in the band, so it fails the step
+rows at ff_cold only, in the transistors and in the model alike.
+
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan and the test that covers each
 - doc/design_notes.rst: the design failures met so far, with cause and fix
 - doc/crossings.rst: the block benches at the crossings of the ranges
+- doc/datasheet.rst: the user guide to the IP, with its characteristics and curves
+- doc/sweep_gain.rst: the eight-code band sweep at every corner
+- doc/model_record.rst: the model's gain, steps and IIP3 of every code at every corner
