@@ -74,12 +74,14 @@ layout: all
 	signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --out build/layout/typ
 	$(PYTHON) -m arofe.report build/layout/typ/spec/sparam/tt/run.log build/layout/typ/spec/noise/tt/run.log
 
-# Pictures of the drawn blocks for the documents
-layout-png: gds
+# Pictures of the drawn blocks and the routed sequencer for the documents
+layout-png: gds flow
 	@for block in $(DRAWN); do \
 	  klayout -zz -rd GDS=build/layout/$$block.gds -rd PNG=doc/layout_$$block.png -r layout/render.py || exit 1; \
 	  echo "wrote doc/layout_$$block.png"; \
 	done
+	klayout -zz -rd GDS=build/flow/results/sky130hd/sequencer/base/6_final.gds -rd PNG=doc/layout_sequencer.png -r layout/render.py
+	@echo "wrote doc/layout_sequencer.png"
 
 # Each block's short benches at the crossings of the ranges, outside CI
 crossings: all

@@ -133,7 +133,7 @@ row of their own. The planted faults run with them.
 | `make corners CODE=n` | The same at each corner |
 | `make wake` | Settling of the 950 MHz gain after PD falls, with the sequencer acting |
 | `make layout` | Draws att_in and the LNA, runs their sign-off (DRC, LVS, extraction) and prints the tt figures of the chain on the extractions |
-| `make layout-png` | Pictures of the drawn blocks in doc/ |
+| `make layout-png` | Pictures of the drawn blocks and the routed sequencer in doc/ |
 | `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
 | `make flow` | The sequencer through the OpenROAD flow on sky130hd, with its slack and routing violations |
 | `make model` | The model bench at each corner, a table of the model's gain, steps, NF and IIP3, its Touchstone files in build/model/touchstone/, and doc/model_record.rst |
@@ -232,8 +232,8 @@ fail the LNA's LVS.
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd by one
 script (`flow/run.sh`, configuration in `flow/`). It is timed at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views with a 5% derate
-on cells and nets, on a 60 by 60 um die at a 27 MHz clock. The routed picture
-is doc/layout_sequencer.png, the flow's own image of the routing.
+on cells and nets, on a 60 by 60 um die at a 27 MHz clock. `make layout-png` draws the routed
+GDS into doc/layout_sequencer.png.
 
 ## Planted faults
 
