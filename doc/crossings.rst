@@ -64,7 +64,10 @@ to at most 0.0015 of its first deviation 300 ns later (x_ff_high_rc_hot),
 against the 0.1 of row ``s2d_cm_kick``. A run of the fast, high-poly case at
 85 C and 1.71 V, from a scratch copy of the configuration, gave M1 6.45 mA.
 
-The first run of these crossings missed four rows, each since mended:
+The first run of these crossings missed four rows, each since mended. Each
+mended case is kept as a row at all six crossings in its own configuration,
+``signoff/arofe_crossings.toml``, which CI runs with the others (gain, S11,
+steps, M1's current, saturation margins and att_in's own step):
 
 - S11 read -6.56 dB at x_ff_high_rc_hot, because RF follows the poly under the
   constant-gm bias. RF is shorter and the input coupling larger.

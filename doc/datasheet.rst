@@ -223,7 +223,7 @@ READY is high are passed through on the next rising edge.
 The wake-up row of the characteristics counts from the release of PD until a
 950 MHz tone's gain at code 0 is within 0.5 dB of its final value. READY
 follows the code by a fixed 8 cycles and does not watch the output. The gain
-settles within 0.6 us of the release at every corner, before READY rises, so
+settles within 0.63 us of the release at every corner, before READY rises, so
 you can start measuring when READY is asserted.
 
 Electrical characteristics
@@ -282,10 +282,31 @@ figure marked extracted.
 Using the model
 ---------------
 
-This section will be filled in when the Python model lands. The model will give
-each code's gain and step error, the noise figure and IIP3 from block runs at
-each corner, and its agreement with the transistors at 1550 MHz is the
-``model_agreement`` row above.
+The Python model (``arofe/model.py``) describes the front end as a cascade of
+two-port networks, one for each block in each of its states, taken from runs
+of that block alone at the corner you choose. It gives the gain of every code
+across the band, the step errors, the noise figure and IIP3 without a run of
+the whole chain. Its gain at 1550 MHz agrees with the transistors within
+0.0001 dB at every code and corner (row ``model_agreement``).
+
+Run it at every corner with::
+
+   make model
+
+This prints a table of each code's gain, step and step error at 1550 MHz, the
+noise figure and IIP3 at code 0, and the model's IIP3 of every code at 950,
+1550 and 2150 MHz. It writes the same tables to ``doc/model_record.rst`` and
+the cascade of each code as a Touchstone file to
+``build/model/touchstone/CORNER/model_codeN.s2p``. Port 1 of each file is the
+node behind the 75 ohm source and port 2 the quad's differential input, with
+the quad and the IF ports inside, so you can load the files into your own
+simulator or into scikit-rf to study a board match or a different source.
+
+The IIP3 of every code across the band comes from the model only. Each
+stage's own IIP3 is measured at 960 and 980 MHz in its code 0 state and held
+across the band and the codes, while the gain to each stage follows the code
+and the frequency. Use the transistor two-tone run (``signoff sim
+signoff/arofe.toml iip3``) where you need a figure that the limits judge.
 
 Regenerating the datasheet
 --------------------------

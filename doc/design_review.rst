@@ -3,8 +3,9 @@ Design review
 
 The plan of the front end was reviewed before design, and again once the first
 circuits existed (S1, S2), and once more after the first landing at the
-typical corner (C1 to C7). Each finding below broke the design with a concrete
-case. The table gives the case, its severity, the fix, and the bench or run
+typical corner (C1 to C7). C8 to C12 came from a review of the changed blocks
+and from the runs at the crossings of the ranges. Each finding below broke the
+design with a concrete case. The table gives the case, its severity, the fix, and the bench or run
 that covers it. Every bench named here runs at all five corners of the
 sign-off configuration unless its row says otherwise, and what is still open
 stands in ``signoff/pending``.
@@ -176,6 +177,35 @@ stands in ``signoff/pending``.
        The loop undershoots by about a tenth of the kick and settles in
        about 200 ns at every corner and crossing.
      - ``s2d_cm_kick`` at every corner, ``make crossings``
+   * - C9
+     - At the crossing of ff devices with high poly and MIM, S11 read -6.56 dB
+       at 2150 MHz. The constant-gm bias holds gm times R, so RF rises with
+       the poly and the input resistance reached 117 ohm.
+     - serious
+     - RF is shorter and the input coupling has six units. The shorter RF
+       raised the input step, so att_in's shunt legs and the rear 9 dB section
+       were set again to keep the 3 to 4 step centred.
+     - ``crossing_s11`` and ``crossing_step`` at six crossings, ``s11`` and
+       ``step`` at every corner
+   * - C10
+     - At ss devices with low poly at 85 C, the s2d pair kept 0.018 V above
+       Vdsat, because ib_s2d followed the poly and mobility untrimmed.
+     - minor
+     - ib_s2d takes 2/3 of the LNA trim diode's current off two core units.
+     - ``crossing_saturation_margin`` at six crossings
+   * - C11
+     - At ss devices with low poly at -20 C, M1 ran 9.64 mA over its 9.6 mA
+       row.
+     - minor
+     - The third LNA bias unit and the trim sink are narrower, which centres
+       M1 between the two poly extremes.
+     - ``crossing_m1_current`` at six crossings
+   * - C12
+     - att_in's own step read 11.68 dB at ss devices with low poly at 85 C,
+       under its 11.75 dB row.
+     - minor
+     - The shunt legs are 0.04 um shorter.
+     - ``crossing_att_in_step`` at six crossings
 
 With 25 ohm IF ports the gain at code 0 and tt is 12.5 to 12.8 dB, against
 13.9 to 14.1 dB at 50 ohm (``signoff sim signoff/arofe.toml sparam --corner

@@ -37,7 +37,7 @@ the gain has settled.
 ## Results
 
 Every figure below comes from `signoff run signoff/arofe.toml` of 2026-12-23
-at commit e5e6ea5. That run ended SIGNOFF PASS, with every row of the
+at commit 4da1090. That run ended SIGNOFF PASS, with every row of the
 specification met and the four planted faults caught. att_in and the LNA were
 simulated from their extracted layouts, and att_rear, s2d and bias from their
 schematics with junction areas and estimated wire loads. This mix is what the
@@ -125,7 +125,9 @@ Magic, runs the Python tests, and runs `signoff run` on every configuration in
 the LNA extracted, runs the model against the transistors and takes the
 sequencer through the OpenROAD flow. `att_in.toml` and `lna.toml` check and
 extract the drawn blocks (DRC in KLayout and Magic, LVS in netgen) against a
-row of their own. The planted faults run with them.
+row of their own. `arofe_crossings.toml` holds the cases once missed at the
+crossings of the ranges as rows at all six crossings. The planted faults run
+with them.
 
 | Target | What it does |
 |---|---|
@@ -202,13 +204,19 @@ the stage between R, L or C equivalents of its neighbours at 970 MHz.
 
 The same deck runs the whole transistor chain at all eight codes, and the
 bench prints the model's gain error against it at 1550 MHz. The model's steps
-are a project row of their own (model_step, 2.4 to 3.6 dB). The figures below
-are from `signoff sim` of the model bench at each corner, with att_in and the
-LNA extracted.
+are a project row of their own (model_step, 2.4 to 3.6 dB).
 
-The model bench at each corner (`make model`) gives:
+The model bench at each corner (`make model` of 2026-12-23, on the design of
+the sign-off run above, with att_in and the LNA extracted) gives the figures
+below. The iip3 column is the transistor two-tone run of that sign-off.
 
-MODEL_TABLE
+| Corner | Worst gain error | Model steps, 950 to 2150 MHz | Model NF at 1550 MHz | Transistor chain NF at 1550 MHz | Model IIP3 at 970 MHz | iip3 bench | Model IIP3 of code 0 over the band |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0001 dB | 2.78 to 3.20 dB | 5.08 dB | 5.08 dB | -1.6 dBm | -1.6 dBm | -1.6 to -1.2 dBm |
+| ss_cold | 0.0001 dB | 2.75 to 3.31 dB | 4.20 dB | 4.20 dB | -5.1 dBm | -5.2 dBm | -5.1 to -4.8 dBm |
+| ss_hot | 0.0001 dB | 2.74 to 3.28 dB | 5.92 dB | 5.92 dB | -3.1 dBm | -2.9 dBm | -3.1 to -2.7 dBm |
+| ff_cold | 0.0001 dB | 2.79 to 3.27 dB | 4.45 dB | 4.45 dB | -2.6 dBm | -2.5 dBm | -2.6 to -2.3 dBm |
+| ff_hot | 0.0001 dB | 2.79 to 3.21 dB | 6.44 dB | 6.44 dB | 1.7 dBm | 1.8 dBm | 1.7 to 2.3 dBm |
 
 The gain error is that of a linear cascade of the same devices at the same
 operating points, so it stays far under the 0.5 dB row. The model's noise
