@@ -24,7 +24,7 @@ cascode node cancels part of the load capacitance to hold the gain flat to
 | lna | blocks/lna.spice, layout/lna.tcl | Shunt-feedback cascode LNA, drawn. M1 is an 80-finger mirror of its replica, the cascode and both followers are lvt, the followers sit in isolated p-wells, and the output sink is driven from the gate |
 | att_rear | blocks/att_rear.spice | Through path or a 3, 6 or 9 dB compensated divider into the s2d input, with a MIM switched in when the through path is off |
 | s2d | blocks/s2d.spice | NMOS pair and a PMOS pair on the same current, the PMOS gate driven through MIMs, resistive loads to a decoupled common mode |
-| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector, and a trim that flattens the LNA's current over temperature and mobility |
+| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector, and a trim that flattens the LNA's current over temperature and mobility, part of which also steadies the s2d's |
 | arofe | blocks/arofe.spice | Top level with estimated wire loads |
 | sequencer | rtl/sequencer.sv | Wake-up sequencer on the 27 MHz clock |
 
