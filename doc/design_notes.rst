@@ -389,15 +389,18 @@ high-poly crossings). The mechanism was not traced further.
 Open against the budgets
 ------------------------
 
-These are not failures of a limit, and they stay in ``signoff/pending``.
-Figures are from ``signoff run signoff/arofe.toml`` of 2026-12-23 with att_in
-and the LNA extracted.
+These are design targets of the architecture, not limits, and they stay in
+``signoff/pending``. Figures are from ``signoff run signoff/arofe.toml`` of
+2026-12-23 at commit 4da1090, with att_in and the LNA extracted.
 
-- Noise figure is 4.8 to 5.2 dB at tt against the 4.5 dB budget (6.3 dB at
-  worst, within 7 dB). The LNA now makes about half of the added noise.
-- S11 is -7.6 dB at worst at tt and -7.04 dB at ff_cold, against budgets of
-  -10 and -8 dB. The wider through switch of att_in, the LNA's feed-forward
-  MIM and the extracted wiring all add capacitance at rfin.
-- Supply power is 30.6 mW against the 28 mW budget (the limit is 32 mW).
-- The IIP3 shares at the LNA output and the s2d input miss the +1 dBm budget
-  at ss_hot and ss_cold, by up to 0.2 and 0.5 dB.
+- Gain at code 0 is 11.26 dB at worst (ff_hot) against the 11.5 dB target.
+  The shorter RF that holds S11 at the crossings took 0.8 dB there, and the
+  s2d trim 0.3 dB.
+- Noise figure is 5.0 to 5.4 dB at tt against the 4.5 dB target, and 6.70 dB
+  at worst against 6.2 dB. The LNA makes about half of the added noise.
+- S11 is -9.2 dB at tt against the -10 dB target. The worst corner reads
+  -8.05 dB and meets its -8 dB target.
+- The steps read 2.78 to 3.20 dB at tt and 2.74 to 3.31 dB at worst, just
+  outside the 2.8 to 3.2 and 2.7 to 3.3 dB targets.
+- The LNA loop's gain margin is 10.78 dB at ss_cold against the 12 dB target.
+- Supply power is 30.5 mW against the 28 mW target (the limit is 32 mW).
