@@ -397,7 +397,7 @@ These are design targets of the architecture, not limits, and they stay in
   The shorter RF that holds S11 at the crossings took 0.8 dB there, and the
   s2d trim 0.3 dB.
 - Noise figure is 5.0 to 5.4 dB at tt against the 4.5 dB target, and 6.70 dB
-  at worst against 6.2 dB. The LNA makes about half of the added noise.
+  at worst against 6.2 dB.
 - S11 is -9.2 dB at tt against the -10 dB target. The worst corner reads
   -8.05 dB and meets its -8 dB target.
 - The steps read 2.78 to 3.20 dB at tt and 2.74 to 3.31 dB at worst, just
