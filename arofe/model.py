@@ -11,11 +11,11 @@ import skrf
 from skrf.network import cascade_list, z2s
 
 from arofe import note, raw, run as run_main
+from arofe.steps import CODES, steps_db
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 75.0
-CODES = 8
 STEP_DB = 3.0
 REAR_STATES = ("thru", "r3", "r6", "r9")
 SUMMARY = "model_summary.json"
@@ -151,14 +151,6 @@ def noise_figure_db(network, source_ohm):
     if not network.noisy:
         raise ValueError("the network carries no noise")
     return 10 * np.log10(noise_factor(network.n, source_ohm))
-
-
-def steps_db(gains):
-    """Return gain(n) - gain(n + 1) for every adjacent pair, over the last axis as given."""
-    gains = np.asarray(gains, dtype=float)
-    if gains.shape[0] < 2:
-        raise ValueError("steps need at least two codes")
-    return gains[:-1] - gains[1:]
 
 
 def step_errors_db(gains):

@@ -34,6 +34,8 @@ def gain_db(plot, signal, reference=None):
 def steps_db(gains):
     """Return step(n, f) = gain(n, f) - gain(n + 1, f) for every adjacent pair."""
     gains = np.asarray(gains, dtype=float)
+    if gains.ndim == 0 or gains.shape[0] < 2:
+        raise ValueError("steps need at least two codes")
     return gains[:-1] - gains[1:]
 
 

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from arofe import raw, run
+from arofe.steps import CODES, steps_db
 
-CODES = 8
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STEP_MIN_DB = 2.4
 STEP_MAX_DB = 3.6
@@ -97,12 +97,6 @@ def centre_index(freq):
     if abs(freq[index] - CENTRE_HZ) > 1.0:
         raise ValueError(f"1550 MHz is not on the sweep's grid (nearest {freq[index] / 1e6:.3f} MHz)")
     return index
-
-
-def steps_db(gain):
-    """Return step(n, f) = gain(n, f) - gain(n + 1, f) for each adjacent pair of codes."""
-    gain = np.asarray(gain, dtype=float)
-    return gain[:-1] - gain[1:]
 
 
 def step_margin(step):
