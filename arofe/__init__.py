@@ -3,6 +3,7 @@
 import re
 import sys
 from decimal import Decimal
+from pathlib import Path
 
 __version__ = "0.1.0"
 
@@ -18,6 +19,14 @@ def number(text):
     if not match:
         raise ValueError(f"not a number: '{text}'")
     return float(Decimal(match.group(1)).scaleb(SCALE[match.group(2).lower()]))
+
+
+def read_text(path, hint=""):
+    """Return a file's text, or fail with its path, the reason and an optional hint."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise OSError(f"cannot read {path}: {error.strerror}{hint}") from error
 
 
 def print_figure(name, value):

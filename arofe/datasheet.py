@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arofe import number as spice_number, raw, run
+from arofe import number as spice_number, raw, read_text, run
 from arofe.report import figures_by_frequency
 from arofe.settle import FINAL_WINDOWS, settle_time, window_amplitudes
 from arofe.sweep import CORNERS, EXTRACTED, STEP_MAX_DB, STEP_MIN_DB, centre_index, read_runs, steps_db
@@ -27,6 +27,7 @@ CURVE_RUNS = "build/datasheet/tt"
 CURVE_BENCHES = ["sparam", "noise", "wake"]
 COMMAND = "make datasheet"
 NOT_MEASURED = "not measured in this run"
+SIGNOFF_HINT = "; run `make signoff` first"
 MAX_PNG_BYTES = 100_000
 WAKE_OPTIONS = {"--freq": "freq", "--t0": "t0", "--cycles": "cycles", "--final-windows": "final_windows",
                 "--hop": "hop", "--tol-db": "tol_db"}
@@ -108,9 +109,7 @@ def load_rows(config, root=Path(".")):
     """Return the [[spec]] rows of a configuration, the included (locked) file's rows first."""
     path = root / config
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise OSError(f"cannot read {path}: {error.strerror}") from error
+        data = tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}") from error
 
@@ -132,11 +131,7 @@ def load_rows(config, root=Path(".")):
 def read_values(path):
     """Return {row: [(value, where, netlist), ...]} from a sign-off values.csv."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OSError(f"cannot read {path}: {error.strerror}; run `make signoff` first") from error
-    lines = text.splitlines()
+    lines = read_text(path, SIGNOFF_HINT).splitlines()
     reader = csv.DictReader(lines)
     wanted = ["row", "where", "value", "unit", "netlist"]
     if reader.fieldnames != wanted:
@@ -161,9 +156,7 @@ def read_values(path):
 def read_report(path):
     path = Path(path)
     try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise OSError(f"cannot read {path}: {error.strerror}; run `make signoff` first") from error
+        report = json.loads(read_text(path, SIGNOFF_HINT))
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not JSON ({error})") from None
     if not isinstance(report, dict) or "spec" not in report.get("checks", {}):
@@ -267,13 +260,6 @@ def run_curves(out, jobs):
     done = subprocess.run(command)
     if done.returncode != 0:
         raise ChildProcessError(f"signoff sim exited with status {done.returncode}")
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise OSError(f"cannot read {path}: {error.strerror}") from error
 
 
 def bench_log(out, bench):

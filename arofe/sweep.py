@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arofe import raw, run
+from arofe import raw, read_text, run
 from arofe.steps import CODES, steps_db
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -83,12 +83,7 @@ def read_corner(folder, name=None):
 
 def extracted_cells(folder):
     """Return the blocks that a run simulated from their extracted layouts, read from its cells.spice."""
-    path = Path(folder) / "cells.spice"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OSError(f"cannot read {path}: {error.strerror}") from error
-    return sorted(set(EXTRACTED.findall(text)))
+    return sorted(set(EXTRACTED.findall(read_text(Path(folder) / "cells.spice"))))
 
 
 def centre_index(freq):
