@@ -232,6 +232,12 @@ def control_lines(found):
     return lines
 
 
+def check_grid(freq, grid, what):
+    """Fail unless a run's frequencies are exactly the expected grid."""
+    if len(freq) != len(grid) or not np.allclose(freq, grid, rtol=1e-9, atol=0):
+        raise ValueError(what)
+
+
 def termination_impedance(freq, resistance, capacitance):
     return resistance + 1 / (2j * np.pi * freq * capacitance)
 
@@ -264,14 +270,12 @@ def read_blocks(folder, found):
         if spot is None:
             spot = freq
         points = model.subset(band, spot)
-        if len(freq) != len(spot) or not np.allclose(freq, spot, rtol=1e-9, atol=0):
-            raise ValueError(f"noise runs of {block.name} differ in frequency")
+        check_grid(freq, spot, f"noise runs of {block.name} differ in frequency")
         _, output_psd = model.read_spectrum(folder / f"noise_{block.name}_open2.raw")
         terminated = []
         for kind, (resistance, capacitance) in TERMINATIONS.items():
             freq, psd = model.read_spectrum(folder / f"noise_{block.name}_{kind}.raw")
-            if len(freq) != len(spot) or not np.allclose(freq, spot, rtol=1e-9, atol=0):
-                raise ValueError(f"noise runs of {block.name} differ in frequency")
+            check_grid(freq, spot, f"noise runs of {block.name} differ in frequency")
             terminated.append((termination_impedance(spot, resistance, capacitance), psd))
         noise = model.noise_correlation(z[points], input_psd, output_psd, terminated)
         runs[block.name] = {"z": z, "noise": noise}
@@ -282,8 +286,7 @@ def read_chain(folder, spot):
     gains = []
     for code in range(model.CODES):
         freq, vectors = model.read_ac(folder / f"chain_code{code}.raw", ["outd"])
-        if len(freq) != len(spot) or not np.allclose(freq, spot, rtol=1e-9, atol=0):
-            raise ValueError(f"chain run of code {code} is off the spot grid")
+        check_grid(freq, spot, f"chain run of code {code} is off the spot grid")
         gains.append(20 * np.log10(np.abs(2 * vectors["outd"])))
     plot = raw.select(raw.read(folder / "chain_noise.raw"), "inoise_spectrum", "frequency")
     return np.array(gains), np.asarray(plot.vector("inoise_spectrum")).real
@@ -342,8 +345,7 @@ def series_impedance(name, first, last, impedance):
 def stage_plan(networks, source_ohm, chain_emf):
     """Return each stage's source and load impedance, gain from the chain input and drive level at 970 MHz."""
     order = ["fixture"] + [block for _, block, _ in STAGES]
-    full = model.cascade([networks[name] for name in order])
-    total = full.a[0, 0, 0] + source_ohm * full.a[0, 1, 0]
+    gains_db = model.stage_input_gains_db([networks[name] for name in order], source_ohm)[:, 0]
     plan = []
     for index, (stage, block, prefix) in enumerate(STAGES, start=1):
         before = model.cascade([networks[name] for name in order[:index]])
@@ -352,10 +354,10 @@ def stage_plan(networks, source_ohm, chain_emf):
         into = model.open_input_impedance(rest)[0]
         load = (model.open_input_impedance(model.cascade([networks[name] for name in order[index + 1:]]))[0]
                 if index + 1 < len(order) else None)
-        gain = rest.a[0, 0, 0] / total
+        gain_db = gains_db[index - 1]
         divider = into / (into + source)
-        plan.append({"stage": stage, "prefix": prefix, "source": source, "load": load,
-                     "gain": gain, "divider": divider, "emf": chain_emf * abs(gain) / abs(divider)})
+        plan.append({"stage": stage, "prefix": prefix, "source": source, "load": load, "gain_db": gain_db,
+                     "divider": divider, "emf": chain_emf * 10 ** (gain_db / 20) / abs(divider)})
     return plan
 
 
@@ -458,7 +460,7 @@ def main(argv=None):
         result = iip3(plot.scale.real, plot.vector(signals[item["prefix"]]).real, TONES,
                       20 * np.log10(item["emf"]), TONE_START)
         own = result.iip3_dbm + 20 * np.log10(abs(item["divider"]))
-        gains_db.append(20 * np.log10(abs(item["gain"])))
+        gains_db.append(item["gain_db"])
         iip3_dbv.append(own)
         note(f"{item['stage']}: source {item['source']:.1f} ohm, gain from the source EMF {gains_db[-1]:.2f} dB, "
              f"own IIP3 {own:.2f} dBV at its input, {model.emf_to_dbm(own - gains_db[-1], source_ohm):.2f} dBm "
