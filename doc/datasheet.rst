@@ -222,8 +222,9 @@ READY is high are passed through on the next rising edge.
 
 The wake-up row of the characteristics counts from the release of PD until a
 950 MHz tone's gain at code 0 is within 0.5 dB of its final value. READY
-follows the code by a fixed 8 cycles and does not watch the output. The gain
-settles within 0.63 us of the release at every corner, before READY rises, so
+follows the code by a fixed 8 cycles and does not watch the output. In the
+sign-off run of the characteristics below, the gain settled within 0.63 us of
+the release at every corner and READY rose at 0.70 us, so
 you can start measuring when READY is asserted.
 
 Electrical characteristics
@@ -287,7 +288,8 @@ two-port networks, one for each block in each of its states, taken from runs
 of that block alone at the corner you choose. It gives the gain of every code
 across the band, the step errors, the noise figure and IIP3 without a run of
 the whole chain. Its gain at 1550 MHz agrees with the transistors within
-0.0001 dB at every code and corner (row ``model_agreement``).
+0.0001 dB at every code and corner (row ``model_agreement`` in the
+characteristics below).
 
 Run it at every corner with::
 

@@ -171,7 +171,9 @@ with single parts changed showed that the feed-forward MIM (about 150 fF) and
 att_in (about 160 fF) cost the same at every corner. RF is now 1.75 um long
 instead of 2.69 um, and the input coupling has six units instead of four,
 because the shorter RF left the 950 MHz end short at the low-MIM corners. S11
-now reads -8.06 dB at worst (ff_cold) and at least -8.15 dB at every crossing.
+now reads -8.05 dB at worst (ff_cold, ``signoff run signoff/arofe.toml`` of
+2026-12-23) and at least -8.14 dB at every crossing (``make crossings`` of the
+same day).
 The LNA's IIP3 share rose above its budget too, at some cost in gain, noise
 figure and the loop's gain margin.
 
@@ -201,8 +203,10 @@ terms follow about 1/R and the core follows closer to R^-1.5. That leaves
 little of the 1.5 window for temperature, devices and supply. The third LNA
 bias unit is now 37.7 um wide instead of 40 um and the trim sink 38.4 um
 instead of 40 um, which leaves the trim diode, its resistor and ib_s2d as they
-were. M1 then reads 9.56 mA at that crossing and 6.45 mA with ff devices and
-high poly at 85 C and 1.71 V, within the row by 0.5% and 0.75%. A
+were. M1 then reads 9.56 mA at that crossing (``make crossings`` of
+2026-12-23) and 6.45 mA with ff devices and high poly at 85 C and 1.71 V
+(``signoff sim`` of lnaop on a scratch copy of the crossings configuration),
+within the row by 0.5% and 0.75%. A
 spread of about 1.48 is the best that these two sizes can reach.
 
 The s2d pair at the crossing of slow devices and low poly
@@ -301,7 +305,7 @@ READY rose before the gain had settled
 --------------------------------------
 
 READY followed the code by 4 clock cycles (148 ns). In the wake runs of
-2026-12-23 at ss_cold and ss_hot the 950 MHz gain came within 0.5 dB of its
+``signoff run signoff/arofe.toml`` of 2026-12-23 at ss_cold and ss_hot the 950 MHz gain came within 0.5 dB of its
 final value 0.59 and 0.60 us after the release of PD, about 0.05 us after
 READY. The gain after a code change settles through the rear coupling MIM and
 the s2d gate feed, which are slowest at ss. READY now follows the code by 8
@@ -341,9 +345,27 @@ units' length took the section only to 80 ohm, because the contact heads do
 not scale. Even halved, the section's resistor moves the step from 3.0 dB to
 about 2.5 dB at tt, because in the band the section's MIMs carry most of the
 current. The fault fails the step rows at ff_cold only, where the lowest step
-reads 2.37 dB for the 2.4 dB limit, in the transistors and in the model alike.
+reads 2.37 dB for the 2.4 dB limit, in the transistors and in the model alike
+(the faults check of ``signoff run signoff/arofe.toml`` of 2026-12-23).
 The design keeps this property, since it makes the steps depend on MIM ratios
 that match well.
+
+Band sweep deck wrote no file
+-----------------------------
+
+The first band sweep wrote each code's result with ``write
+sweep_code$&code.raw``, which ngspice read as a variable named ``&code.raw``
+and stopped on. The deck now writes ``sweep_code{$&code}.raw``.
+
+Every mixed run read as schematic
+---------------------------------
+
+The sign-off's values file names the netlist of a figure schematic whenever
+any block of its bench has no layout, and att_rear, s2d and bias are never
+drawn. Taken as it stands, every figure of the datasheet would have read
+schematic although att_in and the LNA were extracted. The datasheet generator
+reads each run's ``cells.spice`` instead and calls a figure extracted where
+att_in or the LNA came from their layouts.
 
 Flow reports that could not tell a miss from a pass
 ---------------------------------------------------

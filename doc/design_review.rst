@@ -175,7 +175,8 @@ stands in ``signoff/pending``.
      - minor
      - A 1 pC kick into vcm at code 0 must decay to a tenth within 300 ns.
        The loop undershoots by about a tenth of the kick and settles in
-       about 200 ns at every corner and crossing.
+       about 200 ns (``signoff sim signoff/arofe.toml cmkick`` at tt,
+       2026-12-23).
      - ``s2d_cm_kick`` at every corner, ``make crossings``
    * - C9
      - At the crossing of ff devices with high poly and MIM, S11 read -6.56 dB
