@@ -257,7 +257,8 @@ must fail its row at some corner.
 
 The halved section resistor moves the step from about 3.0 to 2.5 dB, because
 the section's MIMs carry most of its current in the band, so it fails the step
-rows at ff_cold only, in the transistors and in the model alike.
+rows at ff_cold only (2.37 dB in the faults check of the sign-off run above),
+in the transistors and in the model alike.
 
 ## Documents
 
