@@ -25,11 +25,12 @@ XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=460 l=0.3 nf=46 ad=133.4 as=133.4 
 * gm/Id near 8, the gate adds about 0.2 pF to the input
 XMla dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-* 68 ohm lets sp follow the input at a drop near 0.25 V
-XRtop1 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRtop2 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRtop3 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRtop4 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+* top current source
+* A resistor here let sp follow the single-ended input, and the common-mode swing of the
+* pair current turned into a differential second-order product (IIP2 about 9 dB lower).
+* The common-mode loop drives its gate from a tap just under vcm. 480/0.15 keeps it 0.1 V
+* clear of triode at ss_hot.
+XMtop sp gt vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
 * 3.6 pF each, large against the 0.2 pF gate
 XCpa1 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCpa2 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -51,10 +52,12 @@ XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* The PMOS gates sit 31% under the drains' common mode, which lifts the drains
-* and gives the NMOS pair its headroom at ss_hot. XMsh opens the divider in power-down.
-XRsh1 vcm gc vss sky130_fd_pr__res_high_po w=0.35 l=36
-XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=80
+* The PMOS gates sit 52% under the drains' common mode and the top source's gate 96%,
+* which lifts the drains for the NMOS pair at ss_hot and leaves sp room for the top source.
+* XMsh opens the divider in power-down.
+XRsh0 vcm gt vss sky130_fd_pr__res_high_po w=0.35 l=4
+XRsh1 gt gc vss sky130_fd_pr__res_high_po w=0.35 l=54
+XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=58
 XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 7 kohm is a compromise. Longer feeds hold the gates near vdd for too long
 * after power-down and delay the wake-up, shorter ones load the termination.
