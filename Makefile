@@ -37,10 +37,11 @@ gds: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ build/layout/$*.lef
 	timeout 600 $(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	@grep ": drc" build/layout/$*.log
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
+	@test -s build/layout/$*.lef || (echo "layout: build/layout/$*.lef was not written" >&2; exit 1)
 
 # Gain, noise figure and S11 at tt
 typ: all

@@ -170,4 +170,5 @@ pin vdd metal2 -24 39.7 -23 40.3
 
 check att_in
 gds write build/layout/att_in.gds
+lef write build/layout/att_in.lef -hide
 quit -noprompt

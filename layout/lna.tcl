@@ -378,4 +378,5 @@ foreach {net layer x1 y1 x2 y2} {
 
 check lna
 gds write build/layout/lna.gds
+lef write build/layout/lna.lef -hide
 quit -noprompt
