@@ -21,37 +21,53 @@ xr1 src vss vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 * PMOS mirror
 * 40/1.5 unit carries 50 uA. L of 1.5 keeps each output within 1.5% from 0.4 to 1.1 V at 1.71 V.
 * ib_lna sits near 1.3 V, so its outputs have the least margin, 0.08 V at ss with low poly at 85 C.
-xm3 gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xm4 gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Every unit is drawn as two 20/1.5 halves at opposite places of one common-centroid array.
+xm3a gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm3b gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm4a gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xm4b gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * LNA bias output
 * Two units and a narrower third less the trim sink give 99 uA at tt. M1 then stays within
 * 6.67 to 9.5 mA at the five corners, where the core alone would spread it from 6 to 11.5 mA.
-xolna1 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xolna2 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xolna1a ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xolna1b ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xolna2a ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xolna2b ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * Poly alone moves M1 by a factor of 1.41, which leaves 6% of the 6.4 to 9.6 mA window for
 * transistors, temperature and supply. The 37.7 um unit and the 38.4 um sink centre M1
 * between ss with low poly at -20 C (9.56 mA) and ff with high poly at 85 C and 1.71 V (6.45 mA).
-xolna3 ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=37.7 l=1.5 nf=4 ad=5.466 as=8.2 pd=38.86 ps=58.29
+xolna3a ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=18.85 l=1.5 nf=2 ad=2.733 as=5.466 pd=19.43 ps=38.86
+xolna3b ib_lna gp vdd vdd sky130_fd_pr__pfet_01v8 w=18.85 l=1.5 nf=2 ad=2.733 as=5.466 pd=19.43 ps=38.86
 
 * LNA bias trim
 * Two units feed the trim diode, and xtrr draws the diode's Vgs over R from them.
 * xtrs takes 1.28 times the diode's remainder from ib_lna. What reaches the LNA is then
 * 0.38 of the core current plus 1.28 times Vgs over R, which no longer follows mobility.
-xotr1 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xotr2 trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xotr1a trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xotr1b trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xotr2a trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xotr2b trim gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 30/1 runs 35 uA at tt and never less than 10 uA
 xtrd trim trim vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 * 10.4 kohm takes 63 uA at 0.66 V
-xtrr trim vss vss sky130_fd_pr__res_high_po w=1.41 l=44
+* Five 7.82 um segments give the 44 um strip's value at 27 C, within 0.5% from -20 to 85 C,
+* and are drawn as units beside xr1 and xr2.
+xtrra trim trr1 vss sky130_fd_pr__res_high_po w=1.41 l=7.82
+xtrrb trr1 trr2 vss sky130_fd_pr__res_high_po w=1.41 l=7.82
+xtrrc trr2 trr3 vss sky130_fd_pr__res_high_po w=1.41 l=7.82
+xtrrd trr3 trr4 vss sky130_fd_pr__res_high_po w=1.41 l=7.82
+xtrre trr4 vss vss sky130_fd_pr__res_high_po w=1.41 l=7.82
 * 38.4/1 against 30/1 of the diode
 xtrs ib_lna trim vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=4 ad=5.568 as=8.352 pd=39.56 ps=59.34
 
 * s2d bias output
 * Two units less 2/3 of the trim diode's current give 75 uA at tt. A plain copy of the
 * core ran 60% higher with low poly at ss and 85 C, and the s2d pair lost its headroom there.
-xos2d1 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xos2d2 ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xos2d1a ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xos2d1b ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xos2d2a ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xos2d2b ib_s2d gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 20/1 in the diode's 10 um fingers
 xtrs2d ib_s2d trim vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
@@ -75,7 +91,8 @@ xkickpd kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * Current detector
 * one unit copies the 50 uA reference
-xdetp det gp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xdetpa det gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdetpb det gp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * same width as the degenerated device
 xdet1 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xdet2 det gn dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
