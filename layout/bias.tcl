@@ -13,15 +13,29 @@ proc riser {net} {
     expr {$::channel + 0.8 * [lsearch -exact $::risernets $net]}
 }
 
-# Metal2 track from x1 to the net's riser
+# Via1 onto a track, remembering the track's leftmost via
+proc drop {x y} {
+    via1 $x $y
+    set key [format %.3f $y]
+    if {![info exists ::leftmost($key)] || $x < $::leftmost($key)} {
+        set ::leftmost($key) $x
+    }
+}
+
+# Metal2 track from its leftmost via, or from x1, to the net's riser
 proc track {net y x1} {
+    set key [format %.3f $y]
+    if {[info exists ::leftmost($key)]} {
+        set x1 [expr {$::leftmost($key) - 0.16}]
+    }
     rect metal2 $x1 [expr {$y - 0.15}] [expr {[riser $net] + 0.2}] [expr {$y + 0.15}]
     lappend ::drops($net) $y
 }
 
-# Metal4 line from the net's riser to x2
+# Metal4 line between the net's riser and x2
 proc m4line {net y x2} {
-    rect metal4 [expr {[riser $net] - 0.225}] [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    set x [riser $net]
+    rect metal4 [expr {min($x - 0.225, $x2)}] [expr {$y - 0.3}] [expr {max($x + 0.225, $x2)}] [expr {$y + 0.3}]
     lappend ::m4drops($net) $y
 }
 
@@ -33,7 +47,7 @@ proc taprow {type x1 x2 y net} {
     rect metal1 [expr {$x1 + 0.12}] [expr {$y - 0.145}] [expr {$x2 - 0.12}] [expr {$y + 0.145}]
     rect mcon [expr {$x1 + 0.18}] [expr {$y - 0.085}] [expr {$x2 - 0.18}] [expr {$y + 0.085}]
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.5} {set x [expr {$x + 8.0}]} {
-        via1 $x $y
+        drop $x $y
     }
     track $net $y $x1
 }
@@ -56,7 +70,7 @@ proc unit {name device x y w l nf nets tracks} {
     place $name $device $x $y w $w l $l nf $nf guard 0
     for {set k 0} {$k <= $nf} {incr k} {
         set net [lindex $nets $k]
-        via1 [stripx $x $nf $l $k] [dict get $tracks $net]
+        drop [stripx $x $nf $l $k] [dict get $tracks $net]
     }
 }
 
@@ -100,7 +114,7 @@ proc small {name device x y w l gate source drain gatetracks striptracks side} {
     set padmid [expr {$y + $side * ($pad + 0.115)}]
     set gy [dict get $gatetracks $gate]
     rect metal1 [expr {$x - 0.13}] [expr {min($padmid, $gy)}] [expr {$x + 0.13}] [expr {max($padmid, $gy)}]
-    via1 $x $gy
+    drop $x $gy
 
     # strips the other way to their tracks
     set edge [expr {$y - $side * ($w / 2.0 - 0.05)}]
@@ -108,7 +122,7 @@ proc small {name device x y w l gate source drain gatetracks striptracks side} {
         set sx [stripx $x 1 $l $k]
         set sy [dict get $striptracks $net]
         rect metal1 [expr {$sx - 0.115}] [expr {min($edge, $sy)}] [expr {$sx + 0.115}] [expr {max($edge, $sy)}]
-        via1 $sx $sy
+        drop $sx $sy
     }
 }
 
@@ -196,10 +210,10 @@ dict for {net y} $ttracks {
 taprow p 0.2 52.0 19.8 vss
 taprow p 0.2 52.0 -4.8 vss
 
-# Small NMOS row: gates up, strips down
+# Small NMOS row next to the channel: gates up, strips down
 set gates [dict create pd 6.8 kick 6.2 gn 5.6 det 5.0 okb 4.4]
 set strips [dict create vss 0.9 pdb 0.3 gn -0.3 trim -0.9 gp -1.5 kick -2.1 det -2.7 okb -3.3 ok -3.9]
-set x 1.0
+set x 33.0
 foreach {name w l gate drain} {
     xpdinvn 0.5 0.15 pd pdb
     xpdgn 1 0.15 pd gn
@@ -219,10 +233,10 @@ foreach {net y} [concat $gates $strips] {
     track $net $y 0.2
 }
 
-# Small PMOS row above the array: gates down, strips up
+# Small PMOS row above the array, next to the channel: gates down, strips up
 set gates [dict create pd 46.3 pdb 46.9 det 47.5 okb 48.1]
 set strips [dict create vdd 51.7 pdb 52.3 gp 52.9 kick 53.5 okb 54.1 ok 54.7]
-set x 1.0
+set x 33.0
 foreach {name w l gate drain} {
     xpdinvp 1 0.15 pd pdb
     xpdgp 1 0.15 pdb gp
@@ -238,12 +252,12 @@ foreach {net y} [concat $gates $strips] {
     track $net $y 0.2
 }
 
-# Poly resistors: one row of 1.41 um segments, dummies at both ends
+# Poly resistors next to the channel: one row of 1.41 um segments, dummies at both ends
 set yr -14.0
 set segments {XRdumL 7.82 XR1 6.5 XR2 7.9 XRtra 7.82 XRtrb 7.82 XRtrc 7.82 XRtrd 7.82 XRtre 7.82 XRdumR 7.82}
 set i 0
 foreach {name l} $segments {
-    set x [expr {2.0 + 3.0 * $i}]
+    set x [expr {27.0 + 3.0 * $i}]
     place $name sky130_fd_pr__res_high_po_1p41 $x $yr l $l
     set upper($name) [list $x [expr {$yr + $l / 2.0 + 1.0}]]
     set lower($name) [list $x [expr {$yr - $l / 2.0 - 1.0}]]
@@ -276,20 +290,20 @@ foreach name {XR1 XR2 XRtre} {
     lassign $lower($name) x head
     rect metal2 [expr {$x - 0.15}] -21.6 [expr {$x + 0.15}] $head
 }
-track vss -21.6 [expr {5.0 - 0.15}]
+track vss -21.6 [expr {30.0 - 0.15}]
 
-# Hold-down capacitors right of the channel
-# Top plates reach the risers on metal4 at mid-height, and each bottom
-# plate's metal4 strip goes up and back over its capacitor.
+# Hold-down capacitors left of the small NMOS row, flipped so that the top
+# plates face the risers. Each bottom plate's metal4 strip goes up and
+# back over its capacitor.
 foreach {name size y top bottom} {XCdet 8 -12.0 det vss XCokb 4 -2.0 vdd okb XCok 4 5.0 ok vss} {
-    set xc 74.0
-    place $name sky130_fd_pr__cap_mim_m3_1 $xc $y w $size l $size
+    set xc 14.0
+    mirror $name sky130_fd_pr__cap_mim_m3_1 $xc $y w $size l $size
     set half [expr {$size / 2.0}]
-    m4line $top $y [expr {$xc - $half}]
-    set strip [expr {$xc + $half + 0.67}]
+    m4line $top $y [expr {$xc + $half}]
+    set strip [expr {$xc - $half - 0.67}]
     set over [expr {$y + $half + 1.2}]
     rect metal4 [expr {$strip - 0.24}] $y [expr {$strip + 0.24}] [expr {$over + 0.3}]
-    m4line $bottom $over [expr {$strip + 0.24}]
+    m4line $bottom $over [expr {$strip - 0.24}]
 }
 
 # Risers with their vias
