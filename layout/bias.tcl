@@ -105,9 +105,9 @@ proc small {name device x y w l gate source drain gatetracks striptracks side} {
 
     # the generator centres the device with its one pad row, so the channel sits off y
     if {[string match *pfet* $device]} {
-        set y [expr {$y + 0.18}]
+        set y [expr {$y - $side * 0.18}]
     } else {
-        set y [expr {$y - 0.155}]
+        set y [expr {$y - $side * 0.155}]
     }
 
     # gate stub to its track
@@ -229,18 +229,26 @@ foreach {name w l gate drain} {
     small X$name sky130_fd_pr__nfet_01v8 $x 2.5 $w $l $gate vss $drain $gates $strips 1
     set x [expr {$x + $l + 1.8}]
 }
+
+# Start-up pull-up in an n-well of its own beside the row
+# kick is charged by 1 to 2 uA alone, so xkickp is kept next to the devices
+# on kick: its wiring from the PMOS row above the array added 20 ns to the start.
+rect nwell 18.6 0.9 30.3 3.6
+taprow n 18.9 20.6 1.5 vdd
+dict set strips vdd 1.5
+small Xkickp sky130_fd_pr__pfet_01v8 25.5 2.5 0.42 8 pd vdd kick $gates $strips 1
+dict unset strips vdd
 foreach {net y} [concat $gates $strips] {
     track $net $y 0.2
 }
 
 # Small PMOS row above the array, next to the channel: gates down, strips up
 set gates [dict create pd 46.3 pdb 46.9 det 47.5 okb 48.1]
-set strips [dict create vdd 51.7 pdb 52.3 gp 52.9 kick 53.5 okb 54.1 ok 54.7]
+set strips [dict create vdd 51.7 pdb 52.3 gp 52.9 okb 53.5 ok 54.1]
 set x 33.0
 foreach {name w l gate drain} {
     xpdinvp 1 0.15 pd pdb
     xpdgp 1 0.15 pdb gp
-    xkickp 0.42 8 pd kick
     xbuf1p 1 0.15 det okb
     xbuf2p 1 0.15 okb ok
 } {
