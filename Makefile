@@ -71,6 +71,7 @@ flow: packages
 layout: all
 	signoff run signoff/att_in.toml
 	signoff run signoff/lna.toml
+	signoff run signoff/bias.toml
 	signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --out build/layout/typ
 	$(PYTHON) -m arofe.report build/layout/typ/spec/sparam/tt/run.log build/layout/typ/spec/noise/tt/run.log
 
