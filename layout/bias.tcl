@@ -231,8 +231,8 @@ foreach {name w l gate drain} {
 }
 
 # Start-up pull-up in an n-well of its own beside the row
-# kick is charged by 1 to 2 uA alone, so xkickp is kept next to the devices
-# on kick: its wiring from the PMOS row above the array added 20 ns to the start.
+# kick is charged by 1 to 2 uA alone and its wiring slows the start, so
+# xkickp is kept next to the other devices on kick.
 rect nwell 18.6 0.9 30.3 3.6
 taprow n 18.9 20.6 1.5 vdd
 dict set strips vdd 1.5
