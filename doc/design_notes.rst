@@ -426,3 +426,58 @@ These are design targets of the architecture, not limits, and they stay in
   outside the 2.8 to 3.2 and 2.7 to 3.3 dB targets.
 - The LNA loop's gain margin is 10.78 dB at ss_cold against the 12 dB target.
 - Supply power is 30.5 mW against the 28 mW target (the limit is 32 mW).
+
+Second-order intercept of the s2d
+---------------------------------
+
+The first IIP2 runs (``signoff sim signoff/arofe.toml iip2``, tones at 1000 and
+1100 MHz) gave +2.1 dBm at tt and -2.7 dBm at ss_cold, against +7.2 and
++5.2 dBm from the input step, the LNA and the rear attenuator alone (the
+share at the s2d input). The s2d and the quad took 5 to 8 dB off. The LNA's
+product and the s2d's add nearly in phase at every corner but ff_hot, where
+they partly cancel.
+
+A deck of the s2d alone with the fixture's quad, driven through 40 ohm with
+tones of 40 mV at tt (a working deck, not kept), showed the mechanism. The
+PMOS pair's sources sat on 68 ohm of poly, so sp followed the input's common
+mode and the pair current swung with it. That swing modulates the pair's
+transconductance against the differential drive, which is a differential
+second-order product, and it puts a common mode on the quad's input that
+the quad's switches turn into one too. With the quad replaced by 90 ohm
+resistors the product fell by 6 dB at tt and 9 dB at ss_cold, so the quad
+carries about half of it.
+
+Attempts, each recorded with the chain's IIP2 at ss_cold, its worst corner:
+
+1. A PMOS current source (480/0.15) under the pair in place of the poly, its
+   gate driven by the common-mode loop from a tap at 96% of vcm, the pair's
+   gates moved from 69% to 52% of vcm to leave it 0.11 V of saturation
+   margin at ss_hot. The s2d's own product fell by 9 dB at tt and 7 dB at
+   ss_cold. The chain reads +5.3 dBm at tt, +0.8 dBm at ss_cold, +2.1 dBm at
+   ss_hot, +8.7 dBm at ff_cold and +20 dBm at ff_hot (``signoff sim
+   signoff/arofe.toml iip2`` at the five corners, att_in and the LNA
+   extracted). Kept.
+2. MIMs of 30 to 150 fF from the NMOS gate to both drains, to cancel the
+   common-mode current that the tail and source capacitances leak: the phase
+   of the product turned, its size did not change (within 0.8 dB at ss_cold),
+   and every femtofarad loads s2d_in. Rejected.
+3. The tail and top capacitances halved (tail 230/0.3 in place of 460/0.3,
+   top 320 um): no change at ss_cold. A tail of 230/0.15 gained 2.9 dB
+   there, but only because its current fell by 12% at ss_cold while it rose
+   by 12% at ss_hot, which moves the gain and the noise figure. Rejected.
+
+After these attempts the s2d's side at ss_cold is about +8.8 dBm referred to
+the input, and the front share is +5.2 dBm, so the row misses by 0.6 dB
+there. The rest of the product is the quad's and the common mode that the
+tail and top capacitances still leak. The LNA's own product, +5.0 dBm at its
+output at ss_cold, was not attacked, because the LNA is drawn.
+
+IIP2 budget
+-----------
+
+The LNA's product and the s2d's add in phase at the slow corners, so the
+budget adds their amplitudes: 1/sqrt(IIP2) of the chain is the sum of
+1/sqrt(IIP2) of the front (the share at the s2d input) and of the s2d side,
+in milliwatts. The front share must be at least +4.5 dBm, its row
+``iip2_rear_share``, which leaves the s2d side at least +11.8 dBm for the
+chain's +1.37 dBm.
