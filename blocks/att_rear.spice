@@ -53,15 +53,19 @@ XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.07
 XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94
 XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94
 * 6 dB, 257 ohm poly, 1.1 pF
-XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=3 ad=10.73 as=10.73 pd=75.74 ps=75.74
+* four fingers of 9.25 um, since three would leave the finger off the 5 nm grid
+XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=4 ad=10.73 as=10.73 pd=76.32 ps=76.32
 XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.26
 XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
-* 9 dB, 498 ohm poly, 0.53 pF
+* 9 dB, 488 ohm poly, 0.53 pF
 * The 3 to 4 step is the input step less this section, and the section is sized to centre it
 * together with the 2 to 3 step at every corner. Each 0.5 um of MIM side moves the two steps
 * by about 0.28 dB in opposite directions.
 XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
-XR9 m9 out vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+* two series units of 3.1 um, the same 487 ohm as one of 7.5 um, so that every unit in the row
+* is about 3.1 um long
+XR9a m9 n9 vss sky130_fd_pr__res_high_po w=5.73 l=3.1
+XR9b n9 out vss sky130_fd_pr__res_high_po w=5.73 l=3.1
 XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 
 * section load
@@ -69,7 +73,8 @@ XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 * 0.36 to 0.53 pF over corners and band, which no MIM tracks, so Cload is kept the larger part
 * of the section load. In the through state only the off switch's junction loads it.
 XCload out x sky130_fd_pr__cap_mim_m3_1 w=16.82 l=16.82
-XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=6 ad=18.85 as=18.85 pd=133.48 ps=133.48
+* five fingers of 13 um, since six would leave the finger off the 5 nm grid
+XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=5 ad=18.85 as=18.85 pd=132.9 ps=132.9
 * 11 kohm holds x at ground in the through state
 XRload x vss vss sky130_fd_pr__res_high_po w=0.35 l=10.02
 .ends att_rear

@@ -1,0 +1,252 @@
+# Rear attenuator layout
+
+source [file join [file dirname [info script]] common.tcl]
+load att_rear -force
+
+# Section sizes, kept equal to blocks/att_rear.spice
+set l3 3.07
+set l6 3.26
+set l9 3.10
+set w3 28.94
+set w6 23.45
+set w9 16.06
+set wload 16.82
+
+# Inverter pair as in att_in, n device at y and p device 5 um above, rails at railn and railp
+proc inverter {name x y railn railp} {
+    place ${name}n sky130_fd_pr__nfet_01v8 $x $y w 1 l 0.15 nf 1
+    place ${name}p sky130_fd_pr__pfet_01v8 $x [expr {$y + 5}] w 2 l 0.15 nf 1
+
+    # output on metal2 from both drains
+    via1 [expr {$x - 0.22}] [expr {$y + 0.2}]
+    via1 [expr {$x - 0.22}] [expr {$y + 4.8}]
+    rect metal2 [expr {$x - 0.38}] [expr {$y + 0.07}] [expr {$x - 0.06}] [expr {$y + 4.93}]
+
+    # sources and well ties, down to vss and up to vdd on metal2
+    via1 [expr {$x + 0.22}] [expr {$y - 0.2}]
+    mcon [expr {$x + 0.79}] $y
+    rect metal1 [expr {$x + 0.66}] [expr {$y - 0.51}] [expr {$x + 0.92}] $y
+    via1 [expr {$x + 0.79}] [expr {$y - 0.35}]
+    rect metal2 [expr {$x + 0.06}] [expr {$y - 0.48}] [expr {$x + 0.95}] [expr {$y - 0.22}]
+    rect metal2 [expr {$x + 0.06}] $railn [expr {$x + 0.38}] [expr {$y - 0.07}]
+    via1 [expr {$x + 0.22}] [expr {$y + 5.2}]
+    mcon $x [expr {$y + 6.83}]
+    via1 [expr {$x + 0.22}] [expr {$y + 6.83}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 6.715}] [expr {$x + 0.35}] [expr {$y + 6.945}]
+    rect metal2 [expr {$x + 0.06}] [expr {$y + 5.07}] [expr {$x + 0.38}] $railp
+
+    # gates joined between the devices
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 6.16}] [expr {$x + 0.145}] [expr {$y + 6.46}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.96}] [expr {$x + 0.145}] [expr {$y - 0.66}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 0.66}] [expr {$x + 0.145}] [expr {$y + 3.84}]
+    rect metal1 $x [expr {$y + 2.085}] [expr {$x + 2.0}] [expr {$y + 2.315}]
+}
+
+# Section resistor unit, 5.73 um wide, heads on metal2 at y +- 2.69
+proc segment {name x y l} {
+    place $name sky130_fd_pr__res_high_po_5p73 $x $y l $l
+    foreach side {2.69 -2.69} {
+        foreach dx {-1.5 0 1.5} {
+            via1 [expr {$x + $dx}] [expr {$y + $side}]
+        }
+    }
+}
+
+# Dummy unit with both heads tied to its guard ring and no vias
+proc dummy {name x y l} {
+    place $name sky130_fd_pr__res_high_po_5p73 $x $y l $l
+    set top [expr {$l / 2.0 + 2.05}]
+    rect metal1 [expr {$x - 0.3}] [expr {$y - $top - 0.75}] [expr {$x + 0.3}] [expr {$y + $top + 0.75}]
+    mcon $x [expr {$y + $l / 2.0 + 2.645}]
+    mcon $x [expr {$y - $l / 2.0 - 2.645}]
+}
+
+# Vertical metal3 from a via2 at x y1 to y2, 0.6 um wide
+proc riser {x y1 y2} {
+    via2 $x $y1
+    rect metal3 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.165}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# Switch guard ring to the vss bar
+proc ringtie {x wf} {
+    set ring [expr {-$wf / 2.0 - 0.785}]
+    mcon $x $ring
+    via1 [expr {$x + 0.5}] $ring
+    rect metal1 [expr {$x - 0.145}] [expr {$ring - 0.115}] [expr {$x + 0.63}] [expr {$ring + 0.115}]
+    rect metal2 [expr {$x + 0.34}] -8.8 [expr {$x + 0.66}] [expr {$ring + 0.13}]
+}
+
+# Input capacitor, three units, top plates a and bottom plates in
+mimcolumn XCin 16 -13 29 29 3
+
+# a leaves between the first two units, under the bottom plate strip
+rect metal4 28.0 2.2 32.8 2.8
+via3 32.6 2.5
+via2 32.6 2.5
+rect metal3 32.2 2.2 33.0 2.8
+
+# Section and load capacitors in one row, top edges aligned at ytop
+set ytop 40.0
+set gap 2.0
+set x 41.0
+foreach {name w} [list XCload $wload XC3a $w3 XC3b $w3 XC6 $w6 XC9 $w9] {
+    set half [expr {$w / 2.0 + 0.93}]
+    set cx [expr {$x + $half}]
+    set cy [expr {$ytop - $w / 2.0 - 0.2}]
+    place $name sky130_fd_pr__cap_mim_m3_1 $cx $cy w $w l $w
+    set center($name) $cx
+    set left($name) $x
+    set right($name) [expr {$x + 2 * $half}]
+    set bottom($name) [expr {$ytop - $w - 0.4}]
+
+    # top plate up to the out bus
+    rect metal4 [expr {$cx - $w / 2.0}] [expr {$ytop - 1.0}] [expr {$cx - $w / 2.0 + 2.0}] 41.8
+    set x [expr {$right($name) + $gap}]
+}
+set last $x
+
+# bottom plates of the 3 dB pair joined
+rect metal3 $right(XC3a) [expr {$bottom(XC3a) + 1.0}] $left(XC3b) [expr {$bottom(XC3a) + 4.0}]
+
+# out bus over the capacitor row, clear of the plates' capm by 1.34 um
+rect metal4 38.0 41.2 [expr {$last - $gap}] 41.8
+
+# Switch row at y = 0, a on metal2 at +2.5 and the sections at -2.5
+set xthru 37.0
+place XMthru sky130_fd_pr__nfet_01v8 $xthru 0 w 9.5 l 0.15 nf 8
+straps $xthru 0 8 9.5 2.5 -2.5
+set xs3 $center(XC3a)
+place XMs3 sky130_fd_pr__nfet_01v8 $xs3 0 w 11.2 l 0.15 nf 5
+straps $xs3 0 5 11.2 2.5 -2.5
+set xs6 $center(XC6)
+place XMs6 sky130_fd_pr__nfet_01v8 $xs6 0 w 9.25 l 0.15 nf 4
+straps $xs6 0 4 9.25 2.5 -2.5
+set xs9 $center(XC9)
+place XMs9 sky130_fd_pr__nfet_01v8 $xs9 0 w 12 l 0.15 nf 3
+straps $xs9 0 3 12 2.5 -2.5
+set xload $center(XCload)
+place XMload sky130_fd_pr__nfet_01v8 $xload 0 w 13 l 0.15 nf 5
+straps $xload 0 5 13 -1.0 -4.5
+
+# a across the switch row
+rect metal2 32.4 2.2 [expr {[strip $xs9 3 3] + 0.16}] 2.8
+
+# out from the through switch up to the out bus
+riser [strip $xthru 8 7] -2.5 41.5
+via3 [strip $xthru 8 7] 41.5
+
+# section nodes up to their bottom plates
+riser [strip $xs3 5 3] -2.5 [expr {$bottom(XC3a) + 0.5}]
+riser [strip $xs6 4 1] -2.5 [expr {$bottom(XC6) + 0.5}]
+riser [strip $xs9 3 1] -2.5 [expr {$bottom(XC9) + 0.5}]
+riser [strip $xload 5 4] -1.0 [expr {$bottom(XCload) + 0.5}]
+
+# Bleed from a and load discharge resistor from x
+place XRbleed sky130_fd_pr__res_high_po_0p35 44.0 0 l 4.39
+via1 44.0 2.5
+via1 44.0 -3.2
+rect metal2 43.84 -8.8 44.16 -3.07
+set xrload [expr {$right(XCload) - 3.5}]
+place XRload sky130_fd_pr__res_high_po_0p35 $xrload 0 l 10.02
+via12 $xrload 6.01
+rect metal3 [expr {$xrload - 0.3}] 5.85 [expr {$xrload + 0.3}] [expr {$bottom(XCload) + 0.5}]
+via1 $xrload -6.01
+rect metal2 [expr {$xrload - 0.16}] -8.8 [expr {$xrload + 0.16}] -5.88
+
+# load switch source to the vss bar
+rect metal2 [expr {$xload - 0.16}] -8.8 [expr {$xload + 0.16}] -4.5
+
+# vss bar under the switch row
+rect metal2 33.5 -8.8 [expr {$last + 2.0}] -8.2
+foreach {x wf} [list $xthru 9.5 $xs3 11.2 $xs6 9.25 $xs9 12 $xload 13] {
+    ringtie $x $wf
+}
+
+# Section resistors in one row, dummies at both ends, R6 over C6
+set yrow 48.5
+set x6 $center(XC6)
+dummy XRdum0 [expr {$x6 - 22.5}] $yrow $l3
+segment XR3a [expr {$x6 - 15.0}] $yrow $l3
+segment XR3b [expr {$x6 - 7.5}] $yrow $l3
+segment XR6 $x6 $yrow $l6
+segment XR9b [expr {$x6 + 7.5}] $yrow $l9
+segment XR9a [expr {$x6 + 15.0}] $yrow $l9
+dummy XRdum1 [expr {$x6 + 22.5}] $yrow $l9
+
+# row buses: out on top, section nodes below
+set top [expr {$yrow + 2.69}]
+set low [expr {$yrow - 2.69}]
+rect metal2 [expr {$x6 - 16.66}] [expr {$top - 0.2}] [expr {$x6 + 9.16}] [expr {$top + 0.2}]
+rect metal2 [expr {$x6 + 13.34}] [expr {$top - 0.2}] [expr {$x6 + 16.66}] [expr {$top + 0.2}]
+rect metal2 [expr {$x6 - 16.66}] [expr {$low - 0.2}] [expr {$x6 - 5.84}] [expr {$low + 0.2}]
+rect metal2 [expr {$x6 - 1.66}] [expr {$low - 0.2}] [expr {$x6 + 1.66}] [expr {$low + 0.2}]
+rect metal2 [expr {$x6 + 5.84}] [expr {$low - 0.2}] [expr {$x6 + 16.66}] [expr {$low + 0.2}]
+
+# out from the row down to the out bus
+set xout [expr {$x6 + 3.75}]
+riser $xout $top 41.5
+via3 $xout 41.5
+
+# m3 and m6 straight down to their plates, m9 from the top of XR9a
+set xm3 [expr {min($x6 - 15.0, $right(XC3b) - 0.5)}]
+riser $xm3 $low [expr {$ytop - 0.5}]
+riser $x6 $low [expr {$ytop - 0.5}]
+set xm9 [expr {max($x6 + 15.0, $left(XC9) + 0.5)}]
+riser [expr {$x6 + 15.0}] $top 43.0
+rect metal3 [expr {$x6 + 14.7}] 42.7 [expr {$xm9 + 0.3}] 43.3
+rect metal3 [expr {$xm9 - 0.3}] [expr {$ytop - 0.5}] [expr {$xm9 + 0.3}] 43.3
+
+# Gate resistors under their switches, top heads onto the gate frames
+set ygate -21.94
+set lgate 20.78
+set frames {}
+foreach {name x nf wf} [list XRgthru $xthru 8 9.5 XRgload $xload 5 13 XRg3 $xs3 5 11.2 XRg6 $xs6 4 9.25 XRg9 $xs9 3 12] {
+    set xr [expr {[strip $x $nf 0] - 0.485}]
+    place $name sky130_fd_pr__res_high_po_0p35 $xr $ygate l $lgate
+    rect metal1 [expr {$xr - 0.125}] -9.6 [expr {$xr + 0.115}] [expr {-$wf / 2.0 - 0.16}]
+    via12 $xr [expr {$ygate - $lgate / 2.0 - 1.0}]
+    lappend frames $xr
+}
+
+# Gate drivers, each pair with its second inverter 6 um to the left
+set ydrv -49.5
+set railn -52.5
+set railp -41.3
+set pairs {8 20 32 44}
+foreach x $pairs name {thru 3 6 9} {
+    inverter XMdrv1$name $x $ydrv $railn $railp
+    inverter XMdrv2$name [expr {$x - 6}] $ydrv $railn $railp
+    rect metal2 [expr {$x - 0.38}] [expr {$ydrv + 2.07}] [expr {$x - 4.5}] [expr {$ydrv + 2.33}]
+    via1 [expr {$x - 4.5}] [expr {$ydrv + 2.2}]
+}
+
+# driver outputs to the gate resistors on metal3 tracks, nested so that none cross
+set outputs [list [expr {[lindex $pairs 0] - 6.22}] [expr {[lindex $pairs 0] - 0.22}] \
+    [expr {[lindex $pairs 1] - 6.22}] [expr {[lindex $pairs 2] - 6.22}] [expr {[lindex $pairs 3] - 6.22}]]
+set track -36.0
+foreach xd $outputs xr $frames {
+    riser $xd [expr {$ydrv + 4.6}] $track
+    rect metal3 [expr {$xd - 0.3}] [expr {$track - 0.165}] [expr {$xr + 0.3}] [expr {$track + 0.165}]
+    rect metal3 [expr {$xr - 0.3}] $track [expr {$xr + 0.3}] [expr {$ygate - $lgate / 2.0 - 1.0}]
+    set track [expr {$track - 1.0}]
+}
+
+# Supply rails, vss joined to the bar under the switches
+set xend [expr {$last + 2.0}]
+rect metal2 0 [expr {$railn - 0.3}] $xend [expr {$railn + 0.3}]
+rect metal2 0 [expr {$railp - 0.3}] 46.0 [expr {$railp + 0.3}]
+rect metal2 [expr {$xend - 0.6}] $railn $xend -8.2
+
+# Ports
+pin in metal3 0.6 -13.5 1.6 -12.5
+pin out metal4 [expr {$last - $gap - 1.0}] 41.2 [expr {$last - $gap}] 41.8
+foreach x $pairs name {thru r3 r6 r9} {
+    pin $name metal1 [expr {$x + 1.5}] [expr {$ydrv + 2.085}] [expr {$x + 2.0}] [expr {$ydrv + 2.315}]
+}
+pin vss metal2 0 [expr {$railn - 0.3}] 1.0 [expr {$railn + 0.3}]
+pin vdd metal2 0 [expr {$railp - 0.3}] 1.0 [expr {$railp + 0.3}]
+
+check att_rear
+gds write build/layout/att_rear.gds
+lef write build/layout/att_rear.lef -hide
+quit -noprompt
