@@ -6,7 +6,7 @@ CROSSINGS = x_ss_cold x_ff_hot_low_vdd x_ss_low_rc_cold x_ss_low_rc_hot x_ff_hig
 CROSSING_BENCHES = sparam lnaop stability switches startup cmkick steps att_in_step
 CONFIG = signoff/arofe.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN = att_in lna
+DRAWN = att_in lna att_rear
 PYTHON ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -71,6 +71,7 @@ flow: packages
 layout: all
 	signoff run signoff/att_in.toml
 	signoff run signoff/lna.toml
+	signoff run signoff/att_rear.toml
 	signoff sim $(CONFIG) sparam noise --corner tt --samples 0 --out build/layout/typ
 	$(PYTHON) -m arofe.report build/layout/typ/spec/sparam/tt/run.log build/layout/typ/spec/noise/tt/run.log
 

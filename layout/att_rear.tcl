@@ -5,12 +5,12 @@ load att_rear -force
 
 # Section sizes, kept equal to blocks/att_rear.spice
 set l3 3.07
-set l6 3.26
-set l9 3.10
-set w3 28.94
-set w6 23.45
-set w9 16.06
-set wload 16.82
+set l6 3.73
+set l9 2.73
+set w3 29.94
+set w6 23.47
+set w9 16.11
+set wload 17.55
 
 # Inverter pair as in att_in, n device at y and p device 5 um above, rails at railn and railp
 proc inverter {name x y railn railp} {
