@@ -24,7 +24,7 @@ xfix src rfin outp outn lop lon 0 fixture
 xdut rfin outp outn pd ok step thru r3 r6 r9 vdd 0 arofe
 
 .control
-* transfer from the LNA output to the s2d input at every rear code
+* measure the LNA output to s2d input transfer at every rear code
 let rear = 0
 while rear < 4
   alterparam rear = $&rear
@@ -34,7 +34,7 @@ while rear < 4
   let rear = rear + 1
 end
 
-* print each adjacent step, rear code n in plot ac(n+1)
+* print each adjacent step, rear code n being in plot ac(n+1)
 let rear = 0
 while rear < 3
   let next = rear + 1

@@ -77,15 +77,19 @@ proc ringtie {x wf} {
 }
 
 # Input capacitor, three units, top plates a and bottom plates in
+# The bottom plates face the LNA's follower output, whose low impedance bears their 50 fF to
+# the substrate better than a does.
 mimcolumn XCin 16 -13 29 29 3
 
-# a leaves between the first two units, under the bottom plate strip
+# take a out between the first two units, past the bottom plate strip
 rect metal4 28.0 2.2 32.8 2.8
 via3 32.6 2.5
 via2 32.6 2.5
 rect metal3 32.2 2.2 33.0 2.8
 
 # Section and load capacitors in one row, top edges aligned at ytop
+# The bottom plates face the section nodes and x, which their switches hold when the section
+# is on, so out carries only top plates.
 set ytop 40.0
 set gap 2.0
 set x 41.0
@@ -99,16 +103,16 @@ foreach {name w} [list XCload $wload XC3a $w3 XC3b $w3 XC6 $w6 XC9 $w9] {
     set right($name) [expr {$x + 2 * $half}]
     set bottom($name) [expr {$ytop - $w - 0.4}]
 
-    # top plate up to the out bus
+    # join the top plate to the out bus
     rect metal4 [expr {$cx - $w / 2.0}] [expr {$ytop - 1.0}] [expr {$cx - $w / 2.0 + 2.0}] 41.8
     set x [expr {$right($name) + $gap}]
 }
 set last $x
 
-# bottom plates of the 3 dB pair joined
+# join the bottom plates of the 3 dB pair
 rect metal3 $right(XC3a) [expr {$bottom(XC3a) + 1.0}] $left(XC3b) [expr {$bottom(XC3a) + 4.0}]
 
-# out bus over the capacitor row, clear of the plates' capm by 1.34 um
+# Run the out bus high enough that its via3 pads clear every capm by 1.34 um (capm.11).
 rect metal4 38.0 41.2 [expr {$last - $gap}] 41.8
 
 # Switch row at y = 0, a on metal2 at +2.5 and the sections at -2.5
@@ -131,11 +135,11 @@ straps $xload 0 5 13 -1.0 -4.5
 # a across the switch row
 rect metal2 32.4 2.2 [expr {[strip $xs9 3 3] + 0.16}] 2.8
 
-# out from the through switch up to the out bus
+# take out from the through switch up to the out bus
 riser [strip $xthru 8 7] -2.5 41.5
 via3 [strip $xthru 8 7] 41.5
 
-# section nodes up to their bottom plates
+# bring the section nodes up to their bottom plates
 riser [strip $xs3 5 3] -2.5 [expr {$bottom(XC3a) + 0.5}]
 riser [strip $xs6 4 1] -2.5 [expr {$bottom(XC6) + 0.5}]
 riser [strip $xs9 3 1] -2.5 [expr {$bottom(XC9) + 0.5}]
@@ -153,7 +157,7 @@ rect metal3 [expr {$xrload - 0.3}] 5.85 [expr {$xrload + 0.3}] [expr {$bottom(XC
 via1 $xrload -6.01
 rect metal2 [expr {$xrload - 0.16}] -8.8 [expr {$xrload + 0.16}] -5.88
 
-# load switch source to the vss bar
+# tie the load switch source to the vss bar
 rect metal2 [expr {$xload - 0.16}] -8.8 [expr {$xload + 0.16}] -4.5
 
 # vss bar under the switch row
@@ -182,7 +186,7 @@ rect metal2 [expr {$x6 - 16.66}] [expr {$low - 0.2}] [expr {$x6 - 5.84}] [expr {
 rect metal2 [expr {$x6 - 1.66}] [expr {$low - 0.2}] [expr {$x6 + 1.66}] [expr {$low + 0.2}]
 rect metal2 [expr {$x6 + 5.84}] [expr {$low - 0.2}] [expr {$x6 + 16.66}] [expr {$low + 0.2}]
 
-# out from the row down to the out bus
+# drop out from the row to the out bus
 set xout [expr {$x6 + 3.75}]
 riser $xout $top 41.5
 via3 $xout 41.5
@@ -220,7 +224,7 @@ foreach x $pairs name {thru 3 6 9} {
     via1 [expr {$x - 4.5}] [expr {$ydrv + 2.2}]
 }
 
-# driver outputs to the gate resistors on metal3 tracks, nested so that none cross
+# Route the driver outputs on metal3 tracks, nested so that no two cross.
 set outputs [list [expr {[lindex $pairs 0] - 6.22}] [expr {[lindex $pairs 0] - 0.22}] \
     [expr {[lindex $pairs 1] - 6.22}] [expr {[lindex $pairs 2] - 6.22}] [expr {[lindex $pairs 3] - 6.22}]]
 set track -36.0
