@@ -3,16 +3,21 @@
 
 * input coupling and termination
 * 5 pF as three units, the MIM generator stops at 30 um
-XCin1 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCin2 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-XCin3 ga in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* Top plates on in and bottom plates on ga keep the bottom plates' substrate
+* capacitance off s2d_in, where it would move the rear attenuator's steps.
+XCin1 in ga sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCin2 in ga sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCin3 in ga sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * 300 ohm termination sets the rear divider ratios, same poly as the sections
 XRTa ga vb vss sky130_fd_pr__res_high_po w=2.85 l=4.00
 XRTb ga vb vss sky130_fd_pr__res_high_po w=2.85 l=4.00
 
 * NMOS pair, 1.8 mA a side at gm/Id near 10
-XMa dn ga tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-XMb dp vb tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+* Each side is two halves, drawn common-centroid.
+XMa1 dn ga tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMa2 dn ga tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMb1 dp vb tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMb2 dp vb tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XCvb1 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCvb2 vb vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * tail, 53 times the bias diode
@@ -23,8 +28,11 @@ XMt tail ib vss vss sky130_fd_pr__nfet_01v8 w=460 l=0.3 nf=46 ad=133.4 as=133.4 
 * transconductance instead of noise. The pair's sources share sp, which keeps the
 * drive balanced and the common-mode current into the quad small.
 * gm/Id near 8, the gate adds about 0.2 pF to the input
-XMla dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* Each side is two halves, drawn common-centroid.
+XMla1 dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMla2 dn gpa sp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMlb1 dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMlb2 dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 * top current source
 * A resistor here let sp follow the single-ended input, and the common-mode swing of the
 * pair current turned into a differential second-order product (IIP2 about 9 dB lower).
@@ -32,8 +40,8 @@ XMlb dp gpb sp vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411
 * clear of triode at ss_hot.
 XMtop sp gt vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
 * 3.6 pF each, large against the 0.2 pF gate
-XCpa1 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCpa2 gpa in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpa1 in gpa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCpa2 in gpa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCpb1 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCpb2 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -64,13 +72,13 @@ XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XRga gpa gc vss sky130_fd_pr__res_high_po w=0.35 l=6
 XRgb gpb gc vss sky130_fd_pr__res_high_po w=0.35 l=6
 
-* output coupling into the quad
-XCop1 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCop2 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCop3 outp dp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCon1 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCon2 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XCon3 outn dn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* output coupling into the quad, bottom plates on the quad side
+XCop1 dp outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCop2 dp outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCop3 dp outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon1 dn outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon2 dn outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCon3 dn outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * tail bias
 XMtd ib ib vss vss sky130_fd_pr__nfet_01v8 w=8.66 l=0.3 ad=2.51 as=2.51 pd=17.9 ps=17.9
@@ -91,10 +99,4 @@ XMofft ib pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMoffb vb pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffp pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoffl vcm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wiring
-Cw_dp dp vss 30f
-Cw_dn dn vss 30f
-Cw_ga ga vss 15f
-Cw_tail tail vss 20f
 .ends s2d
