@@ -34,7 +34,7 @@ set rail(vss) -3.0
 set rail(vdd) -16.7
 array set bus {
     ib -4.5 pd -5.5 pdb -6.5 vb -7.5 pb -8.5 xr -9.5 vcm -10.5
-    gt -11.5 gc -12.5 sh -13.5 gpa -14.5 gpb -15.5
+    gt -11.5 gc -12.5 sh -13.5 gpb -15.5
 }
 array set span {}
 
@@ -177,11 +177,9 @@ proc decoupling {prefix x w count top bottom} {
     drop $bottom [expr {$x + 5}] [expr {$edge + 0.5}]
 }
 
-# Input capacitors: XCpa on the left, XCin beside it, their top plates joined on metal4 as in
-mimcolumn_flipped XCpa 16 18 $cpa_w $cpa_w 2
+# Input capacitor XCin, in on its top plates
 mimcolumn XCin 50 18 $cin_w $cin_w 3
 rect metal4 31.0 10.0 35.5 26.0
-drop gpa 16 [expr {18 - $cpa_w / 2.0}]
 
 # ga from the bottom of XCin to the termination, under the output capacitor
 rect metal3 49.835 -0.165 50.165 [expr {18 - $cin_w / 2.0}]
@@ -332,9 +330,24 @@ foreach {dx y} {-10.5 77.0 10.5 77.0 -3.5 78.5 3.5 78.5} {
 rect metal2 119.8 76.87 [expr {$X + 10.66}] 77.13
 rect metal2 [expr {$X - 3.66}] 78.37 160.2 78.63
 via2 120 77.0
-drop gpa 120 77.0
 via2 160 78.5
 drop gpb 160 78.5
+
+# XCpa over the stack, so that gpa stays short, with in brought over from XCin on metal4
+mimcolumn XCpa 118 117 $cpa_w $cpa_w 2
+rect metal3 119.835 69.0 120.165 [expr {117 - $cpa_w / 2.0}]
+rect metal4 36.0 90.0 40.0 111.0
+rect metal4 36.0 110.0 104.0 111.0
+
+# gpa feed beside the PMOS pair, its lower end dropped to gc
+place XRga sky130_fd_pr__res_high_po_0p35 116 65 l 6
+via1 116 69.0
+rect metal2 115.84 68.87 120.185 69.13
+via2 120 69.0
+via1 116 61.0
+rect metal2 113.815 60.87 116.16 61.13
+via2 114 61.0
+drop gc 114 61.0
 
 # Top current source, vdd strips above and sp strips below
 place XMtop sky130_fd_pr__pfet_01v8 $X $top_y w $top_w l 0.15 nf $top_nf
@@ -390,7 +403,6 @@ foreach {name l bottom top} {
     XRsh0 4 vcm gt
     XRsh1 54 gt gc
     XRsh2 58 gc sh
-    XRga 6 gpa gc
     XRgb 6 gpb gc
 } {
     resistor $name $x $l $bottom $top
@@ -434,7 +446,7 @@ foreach {net layer x1 y1 x2 y2} [list \
     vcm metal2 158 [expr {$vcm_y - 0.13}] 159 [expr {$vcm_y + 0.13}] \
     ga metal3 70 -0.165 71 0.165 \
     vb metal2 124 17.37 125 17.63 \
-    gpa metal2 122 76.87 123 77.13 \
+    gpa metal3 119.835 90 120.165 91 \
     gpb metal2 156 78.37 157 78.63 \
     tail metal3 [expr {$X - 6.165}] 18 [expr {$X - 5.835}] 19 \
     sp metal3 [expr {$X - 9.665}] 80 [expr {$X - 9.335}] 81 \
