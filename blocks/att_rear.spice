@@ -47,32 +47,32 @@ XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=2
 * input at all five corners, because each switch's spread partly cancels the LNA's output
 * resistance. They were refitted on the extracted layout, where the fringe between the plates
 * adds about 4% to every MIM and the bottom plates load the section nodes.
-* 3 dB, 121 ohm poly, 3.6 pF
+* 3 dB, 108 ohm poly, 3.4 pF
 XMs3 a gate3 m3 vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=5 ad=16.24 as=16.24 pd=114.9 ps=114.9
-XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.07
-XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=3.07
-XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=29.94 l=29.94
-XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=29.94 l=29.94
-* 6 dB, 279 ohm poly, 1.1 pF
+XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=2.60
+XR3b m3 out vss sky130_fd_pr__res_high_po w=5.73 l=2.60
+XC3a out m3 sky130_fd_pr__cap_mim_m3_1 w=28.96 l=28.96
+XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=28.96 l=28.96
+* 6 dB, 243 ohm poly, 1.1 pF
 * four fingers of 9.25 um, since three would leave the finger off the 5 nm grid
 XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=4 ad=10.73 as=10.73 pd=76.32 ps=76.32
-XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.73
-XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.47 l=23.47
-* 9 dB, 447 ohm poly, 0.53 pF
+XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.09
+XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
+* 9 dB, 426 ohm poly, 0.53 pF
 * The 3 to 4 step is the input step less this section, and the section is sized to centre it
 * together with the 2 to 3 step at every corner. Each 0.5 um of MIM side moves the two steps
 * by about 0.28 dB in opposite directions.
 XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=10.44 as=10.44 pd=73.74 ps=73.74
 * two series units, so that every unit in the row is about 3 um long
-XR9a m9 n9 vss sky130_fd_pr__res_high_po w=5.73 l=2.73
-XR9b n9 out vss sky130_fd_pr__res_high_po w=5.73 l=2.73
-XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.11 l=16.11
+XR9a m9 n9 vss sky130_fd_pr__res_high_po w=5.73 l=2.56
+XR9b n9 out vss sky130_fd_pr__res_high_po w=5.73 l=2.56
+XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.24 l=16.24
 
 * section load
-* Cload, 0.63 pF of MIM, is switched in whenever the through path is off. The s2d input adds
+* Cload, 0.57 pF of MIM, is switched in whenever the through path is off. The s2d input adds
 * 0.36 to 0.53 pF over corners and band, which no MIM tracks, so Cload is kept the larger part
 * of the section load. In the through state only the off switch's junction loads it.
-XCload out x sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55
+XCload out x sky130_fd_pr__cap_mim_m3_1 w=16.90 l=16.90
 * five fingers of 13 um, since six would leave the finger off the 5 nm grid
 XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=5 ad=18.85 as=18.85 pd=132.9 ps=132.9
 * 11 kohm holds x at ground in the through state

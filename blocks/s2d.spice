@@ -48,12 +48,12 @@ XCpb2 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * differential load and common-mode feedback
 * 143 ohm a side from each drain to vcm sets the gain. It also keeps most of the
 * signal current off the quad's switches, whose resistance bends with the swing.
-XRcma1 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRcma2 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRcma3 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRcmb1 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRcmb2 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
-XRcmb3 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=2.5
+XRcma1 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
+XRcma2 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
+XRcma3 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
+XRcmb1 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
+XRcmb2 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
+XRcmb3 dp vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
 * 7 pF holds vcm at RF ground. Without it the common-mode part of the
 * single-ended drive swings both drains and costs about 2 dB of IIP3 at ss_cold.
 XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -4,13 +4,13 @@ source [file join [file dirname [info script]] common.tcl]
 load att_rear -force
 
 # Section sizes, kept equal to blocks/att_rear.spice
-set l3 3.07
-set l6 3.73
-set l9 2.73
-set w3 29.94
-set w6 23.47
-set w9 16.11
-set wload 17.55
+set l3 2.60
+set l6 3.09
+set l9 2.56
+set w3 28.96
+set w6 23.44
+set w9 16.24
+set wload 16.90
 
 # Inverter pair as in att_in, n device at y and p device 5 um above, rails at railn and railp
 proc inverter {name x y railn railp} {

@@ -12,7 +12,7 @@ set top_w 10
 set top_nf 48
 set tail_w 10
 set tail_nf 46
-set rload_l 2.5
+set rload_l 3.4
 set rterm_l 4
 set cin_w 29
 set cpa_w 30
