@@ -481,3 +481,49 @@ budget adds their amplitudes: 1/sqrt(IIP2) of the chain is the sum of
 in milliwatts. The front share must be at least +4.5 dBm, its row
 ``iip2_rear_share``, which leaves the s2d side at least +11.8 dBm for the
 chain's +1.37 dBm.
+
+Layout: the drawn s2d input cost the steps and the 25 ohm gain
+--------------------------------------------------------------
+
+With the s2d drawn, the 3 to 4 step at ff_hot fell from 2.82 to 2.31 dB and the
+gain with 25 ohm IF ports to 9.83 dB. The input MIMs' bottom plates sit on
+``ga`` (53 fF) and the PMOS-gate MIMs' on ``gpa`` (37 fF), away from s2d_in as
+planned, but both nodes hang on several picofarads of MIM against only 300 ohm
+and a 0.2 pF gate, so their capacitance appears at s2d_in almost in full. The
+first ``gpa`` route added 58 fF more. The PMOS-gate capacitor now sits over the
+stack, which shortened ``gpa`` to 57 fF in all. The rear sections and load MIM
+were fitted again against the extracted chain, from the change of every step
+at the five corners with each size, and the s2d loads went from 2.5 to 3.4 um,
+which raises the s2d's differential load without moving its DC levels. The
+steps then read 2.72 to 3.28 dB and the 25 ohm gain 10.31 dB at ff_hot
+(``signoff sim signoff/arofe.toml steps`` and ``sparam --at rif=25``).
+
+Layout: the drawn rear attenuator moved the steps
+-------------------------------------------------
+
+The fringe between the MIMs' plates adds about 4.5% to every section MIM, and
+the bottom plates and wiring load the section nodes. With att_rear drawn the
+3 to 4 step reached 3.48 dB at ss_cold and the 1 to 2 step fell to 2.67 dB at
+ss_hot. The bottom plates face the section nodes and the load switch, so the
+s2d input carries only top plates and wiring, and the sections were fitted
+again. 37 and 65 um switches split into 3 and 6 fingers fell off the 5 nm grid
+and now have 4 and 5 fingers.
+
+Layout: bias start-up slowed by the kick node
+---------------------------------------------
+
+The drawn bias block first started 138 ns after the release of PD at tt,
+against 93 ns on the schematic. The ``kick`` node is charged by 1 to 2 uA and
+had picked up about 16 fF of wiring. Shorter tracks, and the small pull-up in
+its own n-well beside the NMOS devices, brought it to 112 ns at tt and 146 ns
+at ss_hot, under the 300 ns row. The start-up fault now also cuts the device's
+via in the layout, since the chain simulates the drawn block.
+
+The halved rear resistor barely moves the drawn steps
+-----------------------------------------------------
+
+The planted fault that halves the 3 dB section's resistance was caught by the
+step rows at ff_cold only (2.37 dB) before the section was drawn. On the drawn
+and refitted chain the section's MIMs carry even more of its current, and the
+fault was run again by the sign-off's faults check. The patch now halves the
+drawn resistor row as well as the schematic.

@@ -4,7 +4,8 @@ Design review
 The plan of the front end was reviewed before design, and again once the first
 circuits existed (S1, S2), and once more after the first landing at the
 typical corner (C1 to C7). C8 to C12 came from a review of the changed blocks
-and from the runs at the crossings of the ranges. Each finding below broke the
+and from the runs at the crossings of the ranges, and D1 to D6 from a review of
+the signed-off design with att_in and the LNA drawn. Each finding below broke the
 design with a concrete case. The table gives the case, its severity, the fix, and the bench or run
 that covers it. Every bench named here runs at all five corners of the
 sign-off configuration unless its row says otherwise, and what is still open
@@ -208,7 +209,58 @@ stands in ``signoff/pending``.
      - The shunt legs are 0.04 um shorter.
      - ``crossing_att_in_step`` at six crossings
 
-With 25 ohm IF ports the gain at code 0 and tt is 12.5 to 12.8 dB, against
-13.9 to 14.1 dB at 50 ohm (``signoff sim signoff/arofe.toml sparam --corner
-tt``, schematic). The 25 ohm minimum is a requirement on the transimpedance
-stage that follows.
+   * - D1
+     - The second harmonic of a 1000 MHz carrier lands at 2000 MHz, in band.
+       Tones at 1000 and 1100 MHz gave an IIP2 of +2.0 dBm at tt and
+       -2.7 dBm at ss_cold, under the reference's +1.37 dBm. Referred from the
+       LNA output it was +5.0 to +9.7 dBm, so the s2d and the quad took 5 to
+       8 dB off.
+     - serious
+     - The s2d's PMOS pair runs from a current source under the common-mode
+       loop in place of poly. Three attempts are recorded in the design
+       notes. The row still misses at the slow corners and stands in
+       ``signoff/pending``.
+     - ``iip2`` and ``iip2_rear_share`` at every corner, the extractor's
+       known-answer tests (tests/test_iip2.py)
+   * - D2
+     - att_rear, s2d and bias ran as schematics, so every analog row was met
+       on the schematic only. 50 fF more on s2d_in moved the smallest step at
+       ff_hot from 2.79 to 2.61 dB, and a MIM bottom plate adds about
+       0.019 fF/um2.
+     - serious
+     - The three blocks are drawn. MIM bottom plates face the internal nodes
+       of the s2d, and the rear sections and load MIM were fitted again
+       against the extracted chain. The s2d loads are longer to win back the
+       gain that the drawn s2d input costs.
+     - signoff/att_rear.toml, signoff/s2d.toml and signoff/bias.toml, and
+       every row of signoff/arofe.toml with all five blocks extracted
+   * - D3
+     - The documents called the mixed view (two blocks extracted, three
+       schematic) extracted, where the sign-off says met on the schematic.
+     - minor
+     - The documents use the sign-off's words. All five blocks are now
+       extracted.
+     - README and datasheet
+   * - D4
+     - The gain with 25 ohm IF ports given here was stale (12.5 to 12.8 dB
+       against 13.32 to 13.58 dB from ``make typ CODE=0``).
+     - minor
+     - The figure below names its run.
+     - ``gain_low_if`` at every corner
+   * - D5
+     - The noise bench's noiseless source with the 290 K term added in its
+       formula had no known-answer test.
+     - minor
+     - A matched 6 dB pad in place of the chain must read
+       F = 1 + (L - 1) T / 290 K within 0.05 dB at -20 and 85 C.
+     - tests/test_noise_method.py, with tests/cases/noise_pad.spice
+   * - D6
+     - No block had an abstract for the team that places it.
+     - minor
+     - Each block's Magic script writes a LEF abstract beside its GDS.
+     - the ``lef`` check of each block's configuration
+
+With 25 ohm IF ports the gain at code 0 is 10.31 dB at worst, at ff_hot
+(``signoff sim signoff/arofe.toml sparam --corner ff_hot --at rif=25`` with
+all five blocks extracted). The 25 ohm minimum is a requirement on the
+transimpedance stage that follows.

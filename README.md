@@ -22,10 +22,10 @@ cascode node cancels part of the load capacitance to hold the gain flat to
 |---|---|---|
 | att_in | blocks/att_in.spice, layout/att_in.tcl | 0 or 12 dB switched pi attenuator, drawn. The pi is unmatched so that its switches track the through switch over corners |
 | lna | blocks/lna.spice, layout/lna.tcl | Shunt-feedback cascode LNA, drawn. M1 is an 80-finger mirror of its replica, the cascode and both followers are lvt, the followers sit in isolated p-wells, and the output sink is driven from the gate |
-| att_rear | blocks/att_rear.spice | Through path or a 3, 6 or 9 dB compensated divider into the s2d input, with a MIM switched in when the through path is off |
-| s2d | blocks/s2d.spice | NMOS pair and a PMOS pair on the same current, the PMOS gate driven through MIMs, resistive loads to a decoupled common mode |
-| bias | blocks/bias.spice | Constant-gm reference with start-up, power-down and an `ok` detector, and a trim that flattens the LNA's current over temperature and mobility, part of which also steadies the s2d's |
-| arofe | blocks/arofe.spice | Top level with estimated wire loads |
+| att_rear | blocks/att_rear.spice, layout/att_rear.tcl | Through path or a 3, 6 or 9 dB compensated divider into the s2d input, with a MIM switched in when the through path is off, drawn |
+| s2d | blocks/s2d.spice, layout/s2d.tcl | NMOS pair and a PMOS pair on the same current, the PMOS gate driven through MIMs, the PMOS pair fed from a current source under the common-mode loop, resistive loads to a decoupled common mode, drawn |
+| bias | blocks/bias.spice, layout/bias.tcl | Constant-gm reference with start-up, power-down and an `ok` detector, and a trim that flattens the LNA's current over temperature and mobility, part of which also steadies the s2d's, drawn |
+| arofe | blocks/arofe.spice | Top level with estimated wire loads between the blocks |
 | sequencer | rtl/sequencer.sv | Wake-up sequencer on the 27 MHz clock |
 
 Code n attenuates by 3n dB. The input step is on for codes 4 to 7, and the
