@@ -181,6 +181,10 @@ def check_same_run(values, report, path):
                              f"the two files are from different runs")
 
 
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.MULTILINE | re.IGNORECASE)
+ALL_EXTRACTED = frozenset(["*"])
+
+
 def extracted_blocks(folder, bench):
     """Return the set of blocks that every run of a bench took from layout, or None without a circuit."""
     found = set()
@@ -191,7 +195,9 @@ def extracted_blocks(folder, bench):
         if ".subckt" not in text.lower():
             continue
         circuits += 1
-        found.add(frozenset(EXTRACTED.findall(text)))
+        blocks = set(SUBCIRCUIT.findall(text))
+        extracted = set(EXTRACTED.findall(text))
+        found.add(ALL_EXTRACTED if blocks <= extracted else frozenset(extracted))
     if not circuits:
         return None
     if len(found) != 1:
@@ -220,7 +226,8 @@ def source_of(run_data, row, entries):
         if all(netlist == "configured" for _, _, netlist in entries):
             return "logic"
         raise ValueError(f"{run_data.folder}/spec/{row.bench}: no cells.spice for a row measured on a circuit")
-    return "extracted" if blocks else "schematic"
+    # use the sign-off's own words: a row with any block from its schematic is met on the schematic
+    return "extracted" if blocks == ALL_EXTRACTED else "schematic"
 
 
 def summarise(row, entries):
@@ -529,9 +536,9 @@ def write_characteristics(path, found, corners, run_data, sweep_date, today, set
         "Min and Max are taken over the corners at which a row is judged (tt, ss_cold, ss_hot, ff_cold and",
         "ff_hot unless the row names fewer), over every frequency that it covers and over its mismatch",
         "samples. Typ is the same at tt alone. Worst at names the run whose figure lies nearest to or",
-        "furthest past the limit. The source is extracted where att_in or the LNA were simulated from their",
-        "extracted layouts (the other blocks are always schematics with junction areas and estimated wire",
-        "loads), schematic where no drawn block is in the bench, logic for the sequencer, and model for the",
+        "furthest past the limit. The source is extracted where every block of the bench was simulated from",
+        "its extracted layout, schematic where any block was simulated from its schematic with junction areas",
+        "and estimated wire loads, as the sign-off says, logic for the sequencer, and model for the",
         "Python model. A stretch row gates nothing.",
         "",
         "Specification",
@@ -547,8 +554,8 @@ def write_characteristics(path, found, corners, run_data, sweep_date, today, set
         "Gain at each code",
         "~~~~~~~~~~~~~~~~~",
         "",
-        f"These figures come from the eight-code band sweep of {sweep_date} in 10 MHz steps, with att_in",
-        "and the LNA extracted. Only code 0 has a gain and S11 limit.",
+        f"These figures come from the eight-code band sweep of {sweep_date} in 10 MHz steps, on the",
+        "netlists that its run names. Only code 0 has a gain and S11 limit.",
         "",
         *code_table(corners),
         f"The wake-up run at tt for the curves below settled within 0.5 dB {settle * 1e6:.2f} us after PD was released.",

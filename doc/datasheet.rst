@@ -268,9 +268,9 @@ the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
 Layout
 ------
 
-att_in and the LNA are drawn in Magic from the PDK's device generators and
-pass DRC and LVS. Their extracted netlists replace the schematics in every
-figure marked extracted.
+Every block is drawn in Magic from the PDK's device generators and passes
+DRC, LVS and the LEF check. Their extracted netlists replace the schematics in
+every figure marked extracted.
 
 .. figure:: layout_att_in.png
 
@@ -279,6 +279,18 @@ figure marked extracted.
 .. figure:: layout_lna.png
 
    LNA
+
+.. figure:: layout_att_rear.png
+
+   att_rear
+
+.. figure:: layout_s2d.png
+
+   s2d
+
+.. figure:: layout_bias.png
+
+   bias
 
 Using the model
 ---------------

@@ -93,7 +93,8 @@ def test_missed_and_stretch():
 def test_sources(signoff_run):
     run_data = read_signoff(signoff_run)
     found = by_name(summaries(rows(), run_data))
-    assert found["gain"].source == "extracted"
+    # bias is a schematic in the sparam runs, so the sign-off calls them schematic
+    assert found["gain"].source == "schematic"
     assert found["nf"].source == "extracted"
     assert found["step"].source == "schematic"
     assert found["logic_bench"].source == "logic"

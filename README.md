@@ -119,13 +119,14 @@ and every test and the whole sign-off run with
 make check
 ```
 
-`make check` builds the sequencer for ngspice, draws att_in and the LNA with
+`make check` builds the sequencer for ngspice, draws the five blocks with
 Magic, runs the Python tests, and runs `signoff run` on every configuration in
-`signoff/`. `arofe.toml` simulates every bench at every corner with att_in and
-the LNA extracted, runs the model against the transistors and takes the
-sequencer through the OpenROAD flow. `att_in.toml` and `lna.toml` check and
-extract the drawn blocks (DRC in KLayout and Magic, LVS in netgen) against a
-row of their own. `arofe_crossings.toml` holds the cases once missed at the
+`signoff/`. `arofe.toml` simulates every bench at every corner with all five
+blocks extracted, runs the model against the transistors and takes the
+sequencer through the OpenROAD flow. `att_in.toml`, `lna.toml`,
+`att_rear.toml`, `s2d.toml` and `bias.toml` check and extract the drawn blocks
+(DRC in KLayout and Magic, LVS in netgen, the LEF abstract) against a row of
+their own. `arofe_crossings.toml` holds the cases once missed at the
 crossings of the ranges as rows at all six crossings. The planted faults run
 with them.
 
@@ -134,7 +135,7 @@ with them.
 | `make typ CODE=n` | Gain, noise figure and S11 at 950, 1550 and 2150 MHz at tt |
 | `make corners CODE=n` | The same at each corner |
 | `make wake` | Settling of the 950 MHz gain after PD falls, with the sequencer acting |
-| `make layout` | Draws att_in and the LNA, runs their sign-off (DRC, LVS, extraction) and prints the tt figures of the chain on the extractions |
+| `make layout` | Draws the five blocks, runs their sign-off (DRC, LVS, extraction, LEF) and prints the tt figures of the chain on the extractions |
 | `make layout-png` | Pictures of the drawn blocks and the routed sequencer in doc/ |
 | `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
 | `make flow` | The sequencer through the OpenROAD flow on sky130hd, with its slack and routing violations |
@@ -161,6 +162,7 @@ resistor's instance temperature as an offset from TNOM in its noise.
 | noise | nf_db at code 0 from .noise |
 | steps | step_db for each adjacent code pair and frequency |
 | iip3 | iip3_dbm from two tones at 960 and 980 MHz, and the IIP3 at the LNA output and the s2d input |
+| iip2 | iip2_dbm from two tones at 1000 and 1100 MHz, once from the f1+f2 product at 2100 MHz and once from the 2f1 product at 2000 MHz, and the same at the LNA output and the s2d input |
 | power | power_mw at code 0 |
 | wake | settle_us, PD release to the 950 MHz gain within 0.5 dB of final |
 | chain | gain_db of a 1550 MHz tone through the whole circuit with the sequencer |
@@ -171,6 +173,9 @@ resistor's instance temperature as an offset from TNOM in its noise.
 | lnaop | LNA operating point and saturation margins, devices found by their nets |
 | lna_gain | the LNA's own gain between its neighbours (signoff/lna.toml) |
 | att_in_step | the 12 dB input step at the LNA input (signoff/att_in.toml) |
+| att_rear_step | the rear attenuator's own steps at the s2d input (signoff/att_rear.toml) |
+| s2d_gain | the s2d's gain from its input pin to the quad input (signoff/s2d.toml) |
+| bias_current | the LNA bias current into the LNA's replica (signoff/bias.toml) |
 | switches | resistance of every attenuator switch |
 | cmkick | decay of a charge kick into the s2d common mode |
 | seqsim | sequencer testbench failures and unknown outputs |
@@ -227,13 +232,22 @@ say so.
 
 ## Layout
 
-att_in and the LNA are drawn by the Magic scripts in `layout/`, which place the
-kit's generated devices and join them with short straps (`make gds` writes
-build/layout/). The pi legs are unit res_high_po segments in one row with
-dummies, M1 and M2 are split around their replicas in the same row, the
-followers sit in their own p-wells in one deep n-well, and every MIM is a unit
-of at most 30 um. The pictures are doc/layout_att_in.png and
-doc/layout_lna.png (`make layout-png`). A planted fault, the contact of M1's
+Every block is drawn by a Magic script in `layout/`, which places the kit's
+generated devices and joins them with short straps (`make gds` writes the GDS
+and a LEF abstract of each block to build/layout/). Every MIM is a unit of at
+most 30 um.
+
+| Block | Matching |
+|---|---|
+| att_in | pi legs as unit res_high_po segments in one row with dummies |
+| lna | M1 and M2 split around their replicas in one row, followers in their own p-wells in one deep n-well |
+| att_rear | section poly as unit segments in one row with dummies, section and load MIMs as units with their bottom plates on the section nodes and the load switch, so s2d_in carries only top plates |
+| s2d | NMOS and PMOS pairs each split in halves in A B B A order with dummies, loads as unit segments with dummies, input and PMOS-gate MIMs with their bottom plates on the internal nodes |
+| bias | PMOS mirror units split in halves placed point-symmetrically in two rows with dummies, NMOS core with the diode in the centre of the interleaved units, resistors as unit segments with dummies |
+
+The pictures are doc/layout_att_in.png, doc/layout_lna.png,
+doc/layout_att_rear.png, doc/layout_s2d.png and doc/layout_bias.png (`make
+layout-png`). A planted fault, the contact of M1's
 gate moved onto its drain net (tests/faults/lna_gate_on_drain.patch), must
 fail the LNA's LVS.
 
