@@ -36,50 +36,49 @@ the gain has settled.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/arofe.toml` of 2026-12-23
-at commit 4da1090. That run ended SIGNOFF PASS, with every row of the
-specification met and the four planted faults caught. att_in and the LNA were
-simulated from their extracted layouts, and att_rear, s2d and bias from their
-schematics with junction areas and estimated wire loads. This mix is what the
-Source column calls extracted. The typical corner is tt (1.8 V, 27 C), and the
-worst case is taken over the five corners of the specification.
-`signoff/att_in.toml` and `signoff/lna.toml` passed DRC, LVS and extraction in
-the same run. The datasheet (doc/datasheet.rst) gives minimum, typical and
-maximum for every row.
+The figures below come from `signoff run signoff/arofe.toml` in a run of
+`.ci/run` on a clean clone at commit 3eb9aea on 2026-12-23, with all five
+blocks simulated from their extracted layouts. That run was still going when
+this page was written: the rows below with a figure had finished, and the rows
+marked "not finished" are taken from the previous sign-off (commit 4da1090,
+att_in and the LNA extracted, the other blocks schematic), which the sign-off
+calls met on the schematic. The typical corner is tt (1.8 V, 27 C), and the
+worst case is taken over the five corners of the specification. The block
+configurations (`signoff/att_in.toml`, `lna.toml`, `att_rear.toml`,
+`s2d.toml` and `bias.toml`) each ended SIGNOFF PASS in a `signoff run` of the
+same commit in the work tree (DRC, LVS, extraction, LEF and the block's own
+row).
 
 | Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.2 to 14.5 dB | 11.26 dB | ff_hot | extracted | met |
-| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.70 dB | ff_hot | extracted | met |
-| S11 at code 0 | at most -7 dB | -10.6 to -9.2 dB | -8.05 dB | ff_cold | extracted | met |
-| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.78 to 3.20 dB | 2.74 to 3.31 dB | ss_hot, ss_cold | extracted | met |
-| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | | 2.72 to 3.38 dB | ss_hot | extracted | met |
-| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.6 dBm | -5.15 dBm | ss_cold | extracted | met |
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.4 to 14.8 dB | 11.20 dB | ff_hot | extracted | met |
+| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.77 dB | ff_hot | extracted | met |
+| S11 at code 0 | at most -7 dB | -10.6 to -9.3 dB | -8.09 dB | ff_cold | extracted | met |
+| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.89 to 3.14 dB | 2.72 to 3.28 dB | ff_hot, ss_hot | extracted | met |
+| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | 2.89 to 3.20 dB | 2.66 to 3.32 dB | ff_hot, ss_hot | extracted | met |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.3 dBm | -5.91 dBm | ss_cold | extracted | met |
 | Active power at 1.8 V and 27 C | at most 32 mW | 30.5 mW | | tt | extracted | met |
-| PD release to gain within 0.5 dB, sequencer acting | at most 1 us | 0.50 us | 0.63 us | ss_cold | extracted | met |
-| Whole circuit with the sequencer, 1550 MHz, typical | at least 10 dB | 14.8 dB | | tt | extracted | met |
-| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | 14.8 dB | 11.79 dB | ff_hot | extracted | met |
-| LNA loop phase margin | at least 45 deg | 92.2 deg | 84.4 deg | ss_cold | extracted | met |
-| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.78 dB | ss_cold | extracted | met |
-| Bias start-up after a supply ramp or PD release | at most 300 ns | 93 ns | 128 ns | ss_hot | extracted | met |
-| Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0001 dB | 0.0001 dB | every corner | model | met |
-| Sequencer bench failures | 0 | 0 | | | logic | met |
-| Sequencer outputs unknown after reset | 0 | 0 | | | logic | met |
-| Sequencer setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 25.24 ns | | | logic, routed | met |
-| Sequencer hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.205 ns | | | logic, routed | met |
-| Sequencer routed design rule violations | 0 | 0 | | | logic, routed | met |
-| IIP3 stretch | at least -7 dBm | -1.6 dBm | -5.15 dBm | ss_cold | extracted | met |
-| Power-down current stretch, ff_hot | at most 2 uA | | 0.92 uA | ff_hot | extracted | met |
+| LNA loop phase margin | at least 45 deg | 92.1 deg | 84.2 deg | ss_cold | extracted | met |
+| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.72 dB | ss_cold | extracted | met |
+| Bias start-up after a supply ramp or PD release | at most 300 ns | 110 ns | | tt | extracted | met at tt, other corners not finished |
+| PD release to gain within 0.5 dB, sequencer acting | at most 1 us | | | | | not finished (0.63 us before) |
+| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | | | | | not finished (11.79 dB before) |
+| Model against transistors, gain at 1550 MHz | at most 0.5 dB | | | | | not finished |
+| Sequencer bench, reset, slack and routing | | | | | logic | not finished (met before, unchanged logic) |
+| IIP3 stretch | at least -7 dBm | -1.3 dBm | -5.91 dBm | ss_cold | extracted | met |
+| Power-down current stretch, ff_hot | at most 2 uA | | | | | not finished (0.92 uA before) |
 
-The project's own rows hold at every corner too. M1 runs 6.67 to 9.50 mA, the
-saturation margins are at least 0.130 V (0.089 V under mismatch), the gain is at
-least 10.84 dB under mismatch and 10.31 dB with 25 ohm IF ports, and the
-switches read at most 13.3 and 42.0 ohm. The IIP3 shares at the LNA output
-and the s2d input are at least 2.67 and 2.44 dBm against their +1 dBm budget,
-both kicks decay to under 0.002 of their first swing, and every block draws
-under 0.34 uA in power-down. The model's own steps read 2.74 to 3.31 dB. att_in's
-own input step and the LNA's own gain hold their rows in the drawn blocks'
-configurations. The crossings of the ranges (doc/crossings.rst) meet every row.
+The project's own second-order rows are new. IIP2 at code 0 (tones at 1000
+and 1100 MHz, the f1+f2 and 2f1 products) must reach the reference's
++1.37 dBm at every corner. Before the three blocks were drawn it read +5.3 dBm
+at tt and +0.8 dBm at ss_cold (`signoff sim signoff/arofe.toml iip2` at the
+five corners, after the s2d's PMOS current source), so the row stands in
+`signoff/pending` with its three attempts in doc/design_notes.rst. The front
+share at the s2d input read at least +5.1 dBm against its +4.5 dBm budget in
+the same runs.
+
+The IIP3 shares at the LNA output and the s2d input read at least 1.92 and
+1.70 dBm (ss_hot) against their +1 dBm budget in the clean-clone run.
 
 ### Budgets
 
@@ -88,16 +87,17 @@ stand in `signoff/pending` with their figures:
 
 | Target | Budget | Figure |
 |---|---|---|
-| Gain at code 0, worst | at least 11.5 dB | 11.26 dB at ff_hot |
-| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.70 dB at ff_hot |
-| S11, typical | at most -10 dB | -9.2 dB at tt (the worst-corner budget of -8 dB is met) |
-| Steps, typical and worst | 2.8 to 3.2 dB and 2.7 to 3.3 dB | 2.78 to 3.20 dB at tt, 3.31 dB at ss_cold |
-| LNA loop gain margin | at least 12 dB | 10.78 dB at ss_cold |
+| Gain at code 0, worst | at least 11.5 dB | 11.20 dB at ff_hot |
+| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.77 dB at ff_hot |
+| S11, typical | at most -10 dB | -9.3 dB at tt (the worst-corner budget of -8 dB is met) |
+| LNA loop gain margin | at least 12 dB | 10.72 dB at ss_cold |
 | Active power | at most 28 mW | 30.5 mW |
+| IIP2, typical | at least +8 dBm | +5.3 dBm at tt, before the three blocks were drawn |
 
-The other targets are met: IIP3 (-1.6 dBm at tt, -5.15 dBm at worst), the
-settling (0.50 and 0.63 us), the bias start-up (93 and 128 ns), the phase
-margin (84.4 deg), the power-down current (0.92 uA) and the model (0.0001 dB).
+The steps now meet their targets: 2.89 to 3.14 dB at tt, 2.72 to 3.28 dB at
+worst and 2.66 to 3.32 dB under mismatch. IIP3 (-1.3 dBm at tt, -5.91 dBm at
+worst) and the phase margin (84.2 deg) meet theirs too. Those figures are from
+the clean-clone run named above.
 
 ## Set-up and use
 
