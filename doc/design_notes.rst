@@ -516,7 +516,8 @@ The drawn bias block first started 138 ns after the release of PD at tt,
 against 93 ns on the schematic. The ``kick`` node is charged by 1 to 2 uA and
 had picked up about 16 fF of wiring. Shorter tracks, and the small pull-up in
 its own n-well beside the NMOS devices, brought it to 112 ns at tt and 146 ns
-at ss_hot, under the 300 ns row. The start-up fault now also cuts the device's
+at ss_hot, under the 300 ns row (``signoff sim signoff/arofe.toml startup``
+with the bias extracted). The start-up fault now also cuts the device's
 via in the layout, since the chain simulates the drawn block.
 
 The halved rear resistor barely moves the drawn steps
