@@ -46,7 +46,7 @@ XCpb1 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCpb2 gpb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * differential load and common-mode feedback
-* 143 ohm a side from each drain to vcm sets the gain. It also keeps most of the
+* About 177 ohm a side from each drain to vcm sets the gain. It also keeps most of the
 * signal current off the quad's switches, whose resistance bends with the swing.
 XRcma1 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
 XRcma2 dn vcm vss sky130_fd_pr__res_high_po w=2.85 l=3.4
