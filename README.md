@@ -72,10 +72,12 @@ The project's own second-order rows are new. IIP2 at code 0 (tones at 1000
 and 1100 MHz, the f1+f2 and 2f1 products) must reach the reference's
 +1.37 dBm at every corner. Before the three blocks were drawn it read +5.3 dBm
 at tt and +0.8 dBm at ss_cold (`signoff sim signoff/arofe.toml iip2` at the
-five corners, after the s2d's PMOS current source), so the row stands in
-`signoff/pending` with its three attempts in doc/design_notes.rst. The front
-share at the s2d input read at least +5.1 dBm against its +4.5 dBm budget in
-the same runs.
+five corners, after the s2d's PMOS current source). With all five blocks
+extracted it reads -0.21 dBm at ss_cold and +1.38 dBm at ss_hot (`signoff sim
+signoff/arofe.toml iip2 --corner ss_cold,ss_hot` at commit 218ca05), so the row
+stands in `signoff/pending` with its three attempts in doc/design_notes.rst.
+The front share at the s2d input reads at least +4.77 dBm (ss_hot) against its
++4.5 dBm budget in that run.
 
 The IIP3 shares at the LNA output and the s2d input read at least 1.92 and
 1.70 dBm (ss_hot) against their +1 dBm budget in the clean-clone run.
