@@ -528,3 +528,15 @@ step rows at ff_cold only (2.37 dB) before the section was drawn. On the drawn
 and refitted chain the section's MIMs carry even more of its current, and the
 fault was run again by the sign-off's faults check. The patch now halves the
 drawn resistor row as well as the schematic.
+
+Transient benches past the sign-off's run limit
+-----------------------------------------------
+
+With all five blocks extracted the netlists carry every finger and every
+wiring capacitor of the s2d and the bias block, and the long transients slowed
+several times. In the clean-clone run of ``.ci/run`` at commit 3eb9aea the
+iip3 runs took about 20 minutes a corner and the wake runs at tt and the slow
+corners passed the sign-off's default limit of 30 minutes a run, which fails
+the row. The wake and chain benches now allow 120 minutes a run, and iip3,
+iip2 and the model 60. This was not run through a whole sign-off before the
+change was committed, and it leaves CI far above its 30-minute aim.
