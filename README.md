@@ -60,13 +60,15 @@ row).
 | Active power at 1.8 V and 27 C | at most 32 mW | 30.5 mW | | tt | extracted | met |
 | LNA loop phase margin | at least 45 deg | 92.1 deg | 84.2 deg | ss_cold | extracted | met |
 | LNA loop gain margin | at least 10 dB | 12.2 dB | 10.72 dB | ss_cold | extracted | met |
-| Bias start-up after a supply ramp or PD release | at most 300 ns | 110 ns | | tt | extracted | met at tt, other corners not finished |
+| Bias start-up after a supply ramp or PD release | at most 300 ns | 110 ns | 144 ns | ss_hot | extracted | met |
 | PD release to gain within 0.5 dB, sequencer acting | at most 1 us | | | | | not finished (0.63 us before) |
 | Whole circuit with the sequencer, 1550 MHz | at least 10 dB | | | | | not finished (11.79 dB before) |
-| Model against transistors, gain at 1550 MHz | at most 0.5 dB | | | | | not finished |
-| Sequencer bench, reset, slack and routing | | | | | logic | not finished (met before, unchanged logic) |
+| Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0005 dB | 0.0007 dB | ff_hot | model | met |
+| Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | met |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 25.24 and 0.205 ns | | | logic, routed | met |
+| Sequencer routed design rule violations | 0 | 0 | | | logic, routed | met |
 | IIP3 stretch | at least -7 dBm | -1.3 dBm | -5.91 dBm | ss_cold | extracted | met |
-| Power-down current stretch, ff_hot | at most 2 uA | | | | | not finished (0.92 uA before) |
+| Power-down current stretch, ff_hot | at most 2 uA | | 0.92 uA | ff_hot | extracted | met |
 
 The project's own second-order rows are new. IIP2 at code 0 (tones at 1000
 and 1100 MHz, the f1+f2 and 2f1 products) must reach the reference's
