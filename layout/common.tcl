@@ -124,17 +124,20 @@ proc isowell {x1 y1 x2 y2} {
 
 # Column of equal MIM units centred on x from y0 upward, w across and l along
 # the column. The bottom plates (metal3) merge, and metal4 bridges join the top
-# plates away from the bottom plate's metal4 strip on the right.
-proc mimcolumn {prefix x y0 w l count} {
+# plates away from the bottom plate's metal4 strip, which is on the right, or on
+# the left when the units are flipped (orientation h).
+proc mimcolumn {prefix x y0 w l count {orientation 0}} {
     set pitch [expr {$l + 2.0}]
+    set left [expr {$orientation eq "h" ? 1.5 : 0.0}]
+    set right [expr {$orientation eq "h" ? 0.0 : 1.5}]
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$y0 + $i * $pitch}]
-        place ${prefix}$i sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+        orient ${prefix}$i sky130_fd_pr__cap_mim_m3_1 $orientation $x $y w $w l $l
         if {$i > 0} {
             rect metal3 [expr {$x - $w / 2.0 - 0.93}] [expr {$y - $pitch + $l / 2.0}] \
                 [expr {$x + $w / 2.0 + 0.93}] [expr {$y - $l / 2.0}]
-            rect metal4 [expr {$x - $w / 2.0}] [expr {$y - $pitch + $l / 2.0 - 0.5}] \
-                [expr {$x + $w / 2.0 - 1.5}] [expr {$y - $l / 2.0 + 0.5}]
+            rect metal4 [expr {$x - $w / 2.0 + $left}] [expr {$y - $pitch + $l / 2.0 - 0.5}] \
+                [expr {$x + $w / 2.0 - $right}] [expr {$y - $l / 2.0 + 0.5}]
         }
     }
 }

@@ -149,21 +149,6 @@ proc resistor {name x l bottom top} {
     drop $top [expr {$x + 1.2}] $high
 }
 
-# Column of MIM units like mimcolumn, flipped so that the top plates face right
-proc mimcolumn_flipped {prefix x y0 w l count} {
-    set pitch [expr {$l + 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set y [expr {$y0 + $i * $pitch}]
-        mirror ${prefix}$i sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
-        if {$i > 0} {
-            rect metal3 [expr {$x - $w / 2.0 - 0.93}] [expr {$y - $pitch + $l / 2.0}] \
-                [expr {$x + $w / 2.0 + 0.93}] [expr {$y - $l / 2.0}]
-            rect metal4 [expr {$x - $w / 2.0 + 1.5}] [expr {$y - $pitch + $l / 2.0 - 0.5}] \
-                [expr {$x + $w / 2.0}] [expr {$y - $l / 2.0 + 0.5}]
-        }
-    }
-}
-
 # Decoupling column with both plates dropped to their buses: the top plate
 # through a metal4 tab under the column at x - 8, the bottom plate at x + 5
 proc decoupling {prefix x w count top bottom} {
@@ -188,7 +173,7 @@ rect metal3 109.835 -0.165 110.165 23.0
 via2 110 23.0
 
 # Output capacitors either side of the stack, top plates facing it
-mimcolumn_flipped XCon 94 16 $cout_w $cout_w 3
+mimcolumn XCon 94 16 $cout_w $cout_w 3 h
 mimcolumn XCop 186 16 $cout_w $cout_w 3
 
 # Tail source, vss strips below and tail strips above
