@@ -125,3 +125,10 @@ def tone_amplitudes(time, values, freqs, start, stop):
     grid = start + span * np.arange(count) / count
     spectrum = np.fft.rfft(interpolate(time, values, grid)) / count
     return spectrum[bins] * np.where(bins == 0, 1.0, 2.0)
+
+
+def level_dbv(amplitude):
+    """Return a tone amplitude in dBV, refusing one that has no level."""
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise ValueError(f"tone amplitude {amplitude!r} has no level in dB")
+    return 20 * np.log10(amplitude)

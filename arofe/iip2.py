@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from arofe import note, number, print_figure, raw, run
-from arofe.fft import common_base, tone_amplitudes, whole_window
+from arofe.fft import common_base, level_dbv, tone_amplitudes, whole_window
 
 # Refuse IM2 products this far under their fundamental, as the IIP3
 # extractor does, so that a bench with no IM2 reports no huge intercept.
@@ -28,12 +28,6 @@ class Product:
     iip2_dbm: float
 
 
-def _dbv(amplitude):
-    if not (np.isfinite(amplitude) and amplitude > 0):
-        raise ValueError(f"tone amplitude {amplitude!r} has no level in dB")
-    return 20 * np.log10(amplitude)
-
-
 def iip2(time, signal, tones, pin_dbm, start, stop=None, products=("sum", "harmonic")):
     """Return the input-referred IIP2 of the f1+f2 and 2f1 products of a two-tone transient.
 
@@ -52,7 +46,7 @@ def iip2(time, signal, tones, pin_dbm, start, stop=None, products=("sum", "harmo
         stop = whole_window(start, time[-1], common_base([first, second]))
     freqs = [first, second, first + second, 2 * first]
     amplitudes = np.abs(tone_amplitudes(time, signal, freqs, start, stop))
-    levels = [_dbv(amplitude) for amplitude in amplitudes]
+    levels = [level_dbv(amplitude) for amplitude in amplitudes]
 
     # refer the sum to the mean of both tones and the harmonic to its own tone
     results = []

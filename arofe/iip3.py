@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from arofe import note, number, print_figure, raw, run
-from arofe.fft import common_base, tone_amplitudes, whole_window
+from arofe.fft import common_base, level_dbv, tone_amplitudes, whole_window
 
 # Refuse IM3 products this far under their fundamental. The resampled FFT
 # leaves a residue near -150 dBc, and a bench with no IM3 at all would
@@ -33,12 +33,6 @@ class Result:
     stop: float
 
 
-def _dbv(amplitude):
-    if not (np.isfinite(amplitude) and amplitude > 0):
-        raise ValueError(f"tone amplitude {amplitude!r} has no level in dB")
-    return 20 * np.log10(amplitude)
-
-
 def iip3(time, signal, tones, pin_dbm, start, stop=None):
     """Return the worst-side IIP3 of a two-tone transient, with both sides."""
     low, high = sorted(float(tone) for tone in tones)
@@ -53,7 +47,7 @@ def iip3(time, signal, tones, pin_dbm, start, stop=None):
         stop = whole_window(start, time[-1], common_base([low, high]))
     freqs = [low, high, 2 * low - high, 2 * high - low]
     amplitudes = np.abs(tone_amplitudes(time, signal, freqs, start, stop))
-    levels = [_dbv(amplitude) for amplitude in amplitudes]
+    levels = [level_dbv(amplitude) for amplitude in amplitudes]
 
     # compare each IM3 product with its nearer fundamental
     sides = []
