@@ -540,3 +540,17 @@ corners passed the sign-off's default limit of 30 minutes a run, which fails
 the row. The wake and chain benches now allow 120 minutes a run, and iip3,
 iip2 and the model 60. This was not run through a whole sign-off before the
 change was committed, and it leaves CI far above its 30-minute aim.
+
+Layout: Magic rule errors in the first drawings
+-----------------------------------------------
+
+The first drawings of the three blocks failed Magic's rules. In the bias block
+a placement helper added the row position twice (843 metal2 spacing errors),
+and devices with a gate contact on one side only are drawn 0.155 to 0.18 um
+off their placement point, so the gate straps missed their pads. In the s2d
+the unused gate pad of the one-finger 0.3 um devices was under the metal1
+minimum area, and the metal3 drops stopped 0.5 um short of the MIM bottom
+plates, whose edge lies 0.2 um outside the capacitor. In att_rear the via3
+pads of the output bus sat 0.94 um from a capacitor top plate where 1.34 um is
+needed. Each was mended in its script, and ``signoff run`` of each block's
+configuration ends SIGNOFF PASS.
