@@ -11,9 +11,9 @@ PYTHON ?= python3
 JOBS ?= 8
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all packages sequencer gds typ corners wake check signoff test layout layout-png crossings flow model sweep-gain datasheet clean
+.PHONY: all packages sequencer gds merged typ corners wake check signoff test layout layout-png crossings flow model sweep-gain datasheet clean
 
-all: packages sequencer gds
+all: packages sequencer gds merged
 
 # Python packages of pyproject.toml, installed once
 export REQUIREMENTS = import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
@@ -42,6 +42,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@grep ": drc" build/layout/$*.log
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
 	@test -s build/layout/$*.lef || (echo "layout: build/layout/$*.lef was not written" >&2; exit 1)
+
+# Drawn blocks as the chain simulates them: Magic's extraction, each device's parallel fingers merged
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml arofe/merge.py
+	@mkdir -p build/merged
+	@signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || (cat build/merged/$*.log; exit 1)
+	$(PYTHON) -m arofe.merge build/extracted/$*.spice -o $@
 
 # Gain, noise figure and S11 at tt
 typ: all
