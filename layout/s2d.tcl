@@ -385,10 +385,11 @@ foreach {name device w l drain gate source} {
 # divider, gate feeds and the replica's resistor, all 0.35 um wide
 foreach {name l bottom top} {
     XRb 9 xr vss
-    XRsh0 4 vcm gt
-    XRsh1 54 gt gc
-    XRsh2 58 gc sh
+    XRsh0 8 vcm gt
+    XRsh1 56 gt gc
+    XRsh2 56 gc sh
     XRgb 6 gpb gc
+    XRup 60 gt vdd
 } {
     resistor $name $x $l $bottom $top
     set x [expr {$x + 3.5}]
