@@ -60,16 +60,18 @@ XCcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* The PMOS gates sit at half of gt, and XRup lifts gt above vcm by about a tenth of
-* vdd - vcm. The lift lowers the drains' common mode by about 60 mV, which the
-* PMOS pair needs at fast, hot devices on 1.89 V and the top source at slow devices
-* on low poly; the NMOS pair has 0.12 V to spare at ss on low poly.
-* Same poly as the loads, so the taps track over the resistor corners.
-* XMsh opens the divider in power-down, and XRup then holds the top source off.
-XRup vdd gt vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRsh0 vcm gt vss sky130_fd_pr__res_high_po w=0.35 l=8
-XRsh1 gt gc vss sky130_fd_pr__res_high_po w=0.35 l=56
-XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=56
+* The PMOS gates sit 52% under the drains' common mode and the top source's gate 96%,
+* which lifts the drains for the NMOS pair at ss_hot and leaves sp room for the top source.
+* XRup pulls gt a little towards vdd, which lowers the drains by about 20 mV: the PMOS
+* pair then keeps 0.06 V at ff on high poly at 85 C, and the top source 0.055 V at ss on
+* low poly at 85 C. More lift costs the NMOS pair's headroom and the second-order
+* intercept (1.5 dB at ss_cold for 60 mV). Two 50 um units in series, same poly as the
+* divider. XMsh opens the divider in power-down, and XRup then holds the top source off.
+XRup1 vdd up vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRup2 up gt vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRsh0 vcm gt vss sky130_fd_pr__res_high_po w=0.35 l=4
+XRsh1 gt gc vss sky130_fd_pr__res_high_po w=0.35 l=54
+XRsh2 gc sh vss sky130_fd_pr__res_high_po w=0.35 l=58
 XMsh sh pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 7 kohm is a compromise. Longer feeds hold the gates near vdd for too long
 * after power-down and delay the wake-up, shorter ones load the termination.

@@ -34,7 +34,7 @@ set rail(vss) -3.0
 set rail(vdd) -16.7
 array set bus {
     ib -4.5 pd -5.5 pdb -6.5 vb -7.5 pb -8.5 xr -9.5 vcm -10.5
-    gt -11.5 gc -12.5 sh -13.5 gpb -15.5
+    gt -11.5 gc -12.5 sh -13.5 up -14.5 gpb -15.5
 }
 array set span {}
 
@@ -385,11 +385,12 @@ foreach {name device w l drain gate source} {
 # divider, gate feeds and the replica's resistor, all 0.35 um wide
 foreach {name l bottom top} {
     XRb 9 xr vss
-    XRsh0 8 vcm gt
-    XRsh1 56 gt gc
-    XRsh2 56 gc sh
+    XRsh0 4 vcm gt
+    XRsh1 54 gt gc
+    XRsh2 58 gc sh
     XRgb 6 gpb gc
-    XRup 60 gt vdd
+    XRup2 50 up gt
+    XRup1 50 up vdd
 } {
     resistor $name $x $l $bottom $top
     set x [expr {$x + 3.5}]
