@@ -537,9 +537,66 @@ wiring capacitor of the s2d and the bias block, and the long transients slowed
 several times. In the clean-clone run of ``.ci/run`` at commit 3eb9aea the
 iip3 runs took about 20 minutes a corner and the wake runs at tt and the slow
 corners passed the sign-off's default limit of 30 minutes a run, which fails
-the row. The wake and chain benches now allow 120 minutes a run, and iip3,
-iip2 and the model 60. This was not run through a whole sign-off before the
-change was committed, and it leaves CI far above its 30-minute aim.
+the row. The wake and chain benches were then allowed 120 minutes a run, and
+iip3, iip2 and the model 60. CI on that commit ran for 87 minutes (5230 s)
+before it stopped on the crossings configuration (next notes). See "Every
+finger a device" for the fix; the longer run limits are gone again.
+
+Every finger a device
+---------------------
+
+Magic extracts each finger of a multi-finger transistor as a device of its
+own. The five drawn blocks held 595 transistors where the schematics hold 68
+(the LNA alone 272, the s2d 166 counting dummies), and each is a full BSIM4
+evaluation at every time point. The iip2 bench at tt took 171 s on the
+extraction against 29 s on the schematics (``signoff sim`` of one run, one
+thread each). The transient benches on eight cores then set CI's length.
+
+Fingers that share all four nets, the model, the width and the length are
+one transistor in parallel. ``arofe.merge`` writes each such group once, with
+``m`` (ngspice copies the device exactly) and ``mult`` (the kit scales the
+mismatch by 1/sqrt(w l mult), so a group keeps the mismatch of its fingers
+together), and with the mean of the fingers' drain and source areas, which
+keeps the junction totals. Capacitors, resistors and MIMs pass through, so the
+wiring capacitance is Magic's own. The 595 fingers become 96 device lines. The
+chain configurations (``arofe.toml``, ``arofe_crossings.toml``) simulate that
+netlist through ``extracted``, and each block's own configuration still checks
+and simulates Magic's unmerged one. The same iip2 run gave 4.4883 dBm on the
+merged netlist and 4.4884 dBm on the unmerged one, in 35 s. tests/test_merge.py
+runs a case of seven fingers through ngspice both ways and finds the operating
+current and the 1 GHz input admittance equal to 1e-6.
+
+The s2d's PMOS devices at the crossings
+---------------------------------------
+
+CI on the drawn core failed the crossings row of saturation margins: the s2d's
+PMOS pair kept 0.031 V at ff, 1.89 V, 85 C on high poly (``x_ff_high_rc_hot``),
+against 0.05 V. The PMOS current source under the pair (first IIP2 attempt)
+had not been run at the crossings. The margins share one budget. The common
+mode of the drains, vcm, sits where the top source's gate, a tap at 96% of
+vcm, gives it the tail's current, so vcm rises as the PMOS threshold falls.
+The pair's gates sit at 52% of vcm, so the pair keeps about its threshold less
+0.48 vcm, which is least at fast, hot devices on 1.89 V, and the top source
+keeps the rest of vdd above its source, which is least on slow devices with
+the larger currents of low poly (0.051 V at ``x_ss_low_rc_hot``). Moving the
+pair's gate tap only trades one for the other. Lowering vcm widens both, at the
+cost of the NMOS pair's headroom.
+
+- A 60 um pull-up from vdd to the top source's gate, with the tap at 8 um: 0.070
+  and 0.071 V at the two crossings, but vcm fell by about 60 mV and the chain's
+  IIP2 at ss_cold by 1.8 dB, to -2.02 dBm (``signoff run signoff/arofe.toml``
+  at commit 751363a). Rejected.
+- The top source twice as wide (960 um): the NMOS pair gained 0.05 V at
+  ss_cold, but the PMOS pair fell to -0.004 V at the crossing, and IIP2 at
+  ss_cold fell by 0.8 dB on the schematics, so the headroom is not the whole
+  of the s2d's second-order product. Rejected.
+- Kept: a 100 um pull-up in two 50 um units, the same poly as the divider, which
+  lowers vcm by about 20 mV. The PMOS pair keeps 0.060 V at
+  ``x_ff_high_rc_hot``, the top source 0.056 V at ``x_ss_low_rc_hot``, and
+  every device at least 0.098 V at the five corners (``signoff sim`` of lnaop in
+  both configurations at commit e645b53). IIP2 reads -0.65 dBm at ss_cold and
+  +0.98 dBm at ss_hot, against -0.21 and +1.38 dBm before
+  (``signoff sim signoff/arofe.toml iip2`` at the five corners, same commit).
 
 Layout: Magic rule errors in the first drawings
 -----------------------------------------------
