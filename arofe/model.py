@@ -12,6 +12,7 @@ from skrf.network import cascade_list, z2s
 
 from arofe import note, raw, run as run_main
 from arofe.steps import CODES, steps_db
+from arofe.sweep import describe_blocks, extracted_cells, schematic_cells
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -252,7 +253,8 @@ def load_summaries(folder, corners=None):
     loaded = []
     for path in summaries:
         try:
-            loaded.append(json.loads(path.read_text()))
+            summary = json.loads(path.read_text())
+            loaded.append({**summary, "folder": str(path.parent)})
         except json.JSONDecodeError as error:
             raise ValueError(f"{path}: {error}") from error
     if corners:
@@ -263,6 +265,15 @@ def load_summaries(folder, corners=None):
         loaded = sorted((summary for summary in loaded if summary.get("corner") in corners),
                         key=lambda summary: corners.index(summary["corner"]))
     return loaded
+
+
+def netlist_words(summaries):
+    """Say which blocks the model runs took from layout, from each run's cells.spice."""
+    kinds = {(tuple(extracted_cells(summary["folder"])), tuple(schematic_cells(summary["folder"])))
+             for summary in summaries}
+    if len(kinds) != 1:
+        raise ValueError("the model runs were not all made on the same extracted blocks")
+    return describe_blocks(*kinds.pop())
 
 
 def table(summaries):
@@ -315,7 +326,7 @@ Model record
 ============
 
 These figures come from the Python model, not from transistor runs. The model
-bench ran at each corner on {date}, with att_in and the LNA extracted. A
+bench ran at each corner on {date}, with {netlists}. A
 two-tone transient of every code across the band would take hours of
 simulation, so IIP3 over the band is taken from the model alone. Each stage's
 own IIP3 was measured at 960 and 980 MHz in its code 0 state, between the
@@ -362,7 +373,9 @@ def main(argv=None):
     print("Model IIP3 of every code, each stage's own IIP3 held at its 970 MHz value")
     print(iip3)
     if args.record:
-        Path(args.record).write_text(RECORD.format(date=date.today().isoformat(), gains=markdown_to_rst(gains),
+        netlists = netlist_words(summaries)
+        Path(args.record).write_text(RECORD.format(date=date.today().isoformat(), netlists=netlists,
+                                                   gains=markdown_to_rst(gains),
                                                    iip3=markdown_to_rst(iip3)))
         note(f"wrote {args.record}")
 

@@ -20,6 +20,7 @@ GAIN_MIN_DB = 10.0
 CENTRE_HZ = 1550e6
 COMMAND = "make sweep-gain"
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ", re.MULTILINE)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.MULTILINE | re.IGNORECASE)
 
 
 @dataclass
@@ -30,6 +31,7 @@ class Corner:
     s11: np.ndarray
     date: str = ""
     extracted: tuple = ()
+    schematic: tuple = ()
 
 
 def progress(text):
@@ -78,12 +80,19 @@ def read_corner(folder, name=None):
         matches.append(s11)
         date = date or raw_date(plot.date)
     return Corner(name or folder.name, freq, np.array(gains), np.array(matches), date,
-                  tuple(extracted_cells(folder)))
+                  tuple(extracted_cells(folder)), tuple(schematic_cells(folder)))
 
 
 def extracted_cells(folder):
     """Return the blocks that a run simulated from their extracted layouts, read from its cells.spice."""
     return sorted(set(EXTRACTED.findall(read_text(Path(folder) / "cells.spice"))))
+
+
+def schematic_cells(folder):
+    """Return the blocks of a run's cells.spice that were not extracted."""
+    text = read_text(Path(folder) / "cells.spice")
+    blocks = set(SUBCIRCUIT.findall(text))
+    return sorted(blocks - set(EXTRACTED.findall(text)))
 
 
 def centre_index(freq):
@@ -179,13 +188,19 @@ def summary_rows(corners):
 
 def describe_netlists(corners):
     """Say which blocks the runs took from their layouts, and refuse runs that differ."""
-    kinds = {corner.extracted for corner in corners}
+    kinds = {(corner.extracted, corner.schematic) for corner in corners}
     if len(kinds) != 1:
         raise ValueError("the corners were not all run on the same extracted blocks")
-    extracted = kinds.pop()
+    return describe_blocks(*kinds.pop())
+
+
+def describe_blocks(extracted, schematic):
+    """Say which blocks were extracted and which came from their schematics."""
     if not extracted:
         return "every block from its schematic"
-    return f"{' and '.join(extracted)} extracted and the other blocks from their schematics"
+    if not schematic:
+        return f"every block ({', '.join(extracted)}) extracted"
+    return f"{' and '.join(extracted)} extracted and {' and '.join(schematic)} from their schematics"
 
 
 def write_rst(path, corners, source):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from arofe import raw
+from arofe import raw, sweep
 from arofe.sweep import centre_index, failures, read_corner, steps_db, worst_step
 
 FREQS = np.linspace(950e6, 2150e6, 13)
@@ -34,7 +34,9 @@ def write_corner(write_raw, folder, steps=STEPS, s11=S11, descending=False, code
             ("frequency", "frequency", FREQS[order]),
             ("gain", "voltage", (gain + 0j)[order]),
             ("s11", "voltage", (match + 0j)[order])])])
-    (path.parent / "cells.spice").write_text("* att_in, extracted by Magic\n* lna, extracted by Magic\n")
+    (path.parent / "cells.spice").write_text(
+        "* att_in, extracted by Magic\n.subckt att_in a b\n.ends\n* lna, extracted by Magic\n"
+        ".subckt lna a b\n.ends\n* s2d\n.subckt s2d a b\n.ends\n")
 
 
 @pytest.fixture
@@ -150,5 +152,14 @@ def test_cli_records_failures(cli, write_raw, corner_folder, tmp_path):
     assert "1 failures" in done.stderr
     text = rst.read_text()
     assert "- ss_cold: step from code 4 to 5" in text
-    assert "att_in and lna extracted" in text
+    assert "att_in and lna extracted and s2d from their schematics" in text
     assert 0 < png.stat().st_size < 100_000
+
+
+def test_every_block_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* att_in, extracted by the project\n.subckt att_in a b\n.ends\n"
+        "* lna, extracted by the project\n.subckt lna a b\n.ends\n")
+    corner = sweep.Corner("tt", FREQS, np.zeros((8, len(FREQS))), np.zeros((8, len(FREQS))), "",
+                          tuple(sweep.extracted_cells(tmp_path)), tuple(sweep.schematic_cells(tmp_path)))
+    assert sweep.describe_netlists([corner]) == "every block (att_in, lna) extracted"
