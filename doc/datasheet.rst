@@ -230,12 +230,19 @@ you can start measuring when READY is asserted.
 Electrical characteristics
 --------------------------
 
+The second-order intercept is a row of the project's own, because the band
+spans more than an octave: the second harmonic of a carrier at 950 to
+1075 MHz lands in band. It is measured with tones at 1000 and 1100 MHz, from
+the products at 2100 and 2000 MHz. It meets the +1.37 dBm of the reference
+design at tt and the fast corners and misses it at the slow ones; the table
+gives the figures, and the design notes record the attempts to close it.
+
 .. include:: datasheet_characteristics.rst
 
 Typical curves
 --------------
 
-The curves are taken at tt (1.8 V, 27 C) with att_in and the LNA extracted.
+The curves are taken at tt (1.8 V, 27 C) with all five blocks extracted.
 The gain and S11 of every code come from the band sweep in 10 MHz steps, and
 the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
 
@@ -270,7 +277,10 @@ Layout
 
 Every block is drawn in Magic from the PDK's device generators and passes
 DRC, LVS and the LEF check. Their extracted netlists replace the schematics in
-every figure marked extracted.
+every figure marked extracted. The chain is simulated on Magic's extraction
+with each device's parallel fingers written once with a multiplier, which
+gives the same answer as the separate fingers and runs about five times faster
+(design notes, "Every finger a device").
 
 .. figure:: layout_att_in.png
 
