@@ -36,53 +36,58 @@ the gain has settled.
 
 ## Results
 
-The figures below come from `signoff run signoff/arofe.toml` in a run of
-`.ci/run` on a clean clone at commit 3eb9aea on 2026-12-23, with all five
-blocks simulated from their extracted layouts. That run was still going when
-this page was written: the rows below with a figure had finished, and the rows
-marked "not finished" are taken from the previous sign-off (commit 4da1090,
-att_in and the LNA extracted, the other blocks schematic), which the sign-off
-calls met on the schematic. The typical corner is tt (1.8 V, 27 C), and the
-worst case is taken over the five corners of the specification. The block
-configurations (`signoff/att_in.toml`, `lna.toml`, `att_rear.toml`,
-`s2d.toml` and `bias.toml`) each ended SIGNOFF PASS in a `signoff run` of the
-same commit in the work tree (DRC, LVS, extraction, LEF and the block's own
-row).
+The figures below come from `signoff run signoff/arofe.toml` of 2026-12-23 in
+the work tree at commit d6d0f4a, with all five blocks simulated from their
+extracted layouts (Magic's extraction, each device's parallel fingers written
+once with a multiplier; see "Every finger a device" in doc/design_notes.rst).
+That run took 563 s and ended SIGNOFF OPEN: 38 of 39 rows met, 4 of 4 faults
+caught, and only the project's own IIP2 row missed, which stands in
+`signoff/pending`. The typical corner is tt (1.8 V, 27 C), and the worst case
+is taken over the five corners of the specification. The sign-off table calls
+every analog row met, none "on the schematic". CI's own run on a clean clone
+is reported in the closing note of the work, with its duration.
 
 | Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.4 to 14.8 dB | 11.20 dB | ff_hot | extracted | met |
-| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.77 dB | ff_hot | extracted | met |
-| S11 at code 0 | at most -7 dB | -10.6 to -9.3 dB | -8.09 dB | ff_cold | extracted | met |
-| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.89 to 3.14 dB | 2.72 to 3.28 dB | ff_hot, ss_hot | extracted | met |
-| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | 2.89 to 3.20 dB | 2.66 to 3.32 dB | ff_hot, ss_hot | extracted | met |
-| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.3 dBm | -5.91 dBm | ss_cold | extracted | met |
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.4 to 14.8 dB | 11.31 dB | ff_hot | extracted | met |
+| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.76 dB | ff_hot | extracted | met |
+| S11 at code 0 | at most -7 dB | -10.6 to -9.2 dB | -8.08 dB | ff_cold | extracted | met |
+| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.90 to 3.14 dB | 2.71 to 3.28 dB | ff_hot | extracted | met |
+| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | 2.89 to 3.18 dB | 2.65 to 3.30 dB | ff_hot | extracted | met |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.3 dBm | -5.72 dBm | ss_cold | extracted | met |
 | Active power at 1.8 V and 27 C | at most 32 mW | 30.5 mW | | tt | extracted | met |
-| LNA loop phase margin | at least 45 deg | 92.1 deg | 84.2 deg | ss_cold | extracted | met |
-| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.72 dB | ss_cold | extracted | met |
+| PD release to gain within 0.5 dB, sequencer acting | at most 1 us | 0.50 us | 0.63 us | ss_cold | extracted | met |
+| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | 15.09 dB | 11.94 dB | ff_hot | extracted | met |
+| LNA loop phase margin | at least 45 deg | 92.1 deg | 84.3 deg | ss_cold | extracted | met |
+| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.73 dB | ss_cold | extracted | met |
 | Bias start-up after a supply ramp or PD release | at most 300 ns | 110 ns | 144 ns | ss_hot | extracted | met |
-| PD release to gain within 0.5 dB, sequencer acting | at most 1 us | | | | | not finished (0.63 us before) |
-| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | | | | | not finished (11.79 dB before) |
 | Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0005 dB | 0.0007 dB | ff_hot | model | met |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 25.24 and 0.205 ns | | | logic, routed | met |
 | Sequencer routed design rule violations | 0 | 0 | | | logic, routed | met |
-| IIP3 stretch | at least -7 dBm | -1.3 dBm | -5.91 dBm | ss_cold | extracted | met |
+| IIP3 stretch | at least -7 dBm | -1.3 dBm | -5.72 dBm | ss_cold | extracted | met |
 | Power-down current stretch, ff_hot | at most 2 uA | | 0.92 uA | ff_hot | extracted | met |
 
-The project's own second-order rows are new. IIP2 at code 0 (tones at 1000
-and 1100 MHz, the f1+f2 and 2f1 products) must reach the reference's
-+1.37 dBm at every corner. Before the three blocks were drawn it read +5.3 dBm
-at tt and +0.8 dBm at ss_cold (`signoff sim signoff/arofe.toml iip2` at the
-five corners, after the s2d's PMOS current source). With all five blocks
-extracted it reads -0.21 dBm at ss_cold and +1.38 dBm at ss_hot (`signoff sim
-signoff/arofe.toml iip2 --corner ss_cold,ss_hot` at commit 218ca05), so the row
-stands in `signoff/pending` with its three attempts in doc/design_notes.rst.
-The front share at the s2d input reads at least +4.77 dBm (ss_hot) against its
-+4.5 dBm budget in that run.
+The project's own rows of that run are met too, except IIP2: LNA M1 current
+6.70 to 9.51 mA, saturation margins at least 0.098 V (0.090 V under mismatch,
+both the s2d's PMOS pair at ff_hot), gain with 25 ohm IF ports 10.41 dB, gain
+under mismatch 11.15 dB, and every block's power-down current at most 0.34 uA.
+`signoff run signoff/arofe_crossings.toml` on the same tree ended SIGNOFF
+PASS (the least saturation margin 0.056 V, the s2d's top source at slow
+devices on low poly at 85 C), and each block's configuration (`att_in.toml`,
+`lna.toml`, `att_rear.toml`, `s2d.toml`, `bias.toml`) checks DRC, LVS,
+extraction, the LEF abstract and the block's own row on Magic's unmerged
+extraction.
 
-The IIP3 shares at the LNA output and the s2d input read at least 1.92 and
-1.70 dBm (ss_hot) against their +1 dBm budget in the clean-clone run.
+IIP2 at code 0 (tones at 1000 and 1100 MHz, the f1+f2 and 2f1 products) must
+reach the reference's +1.37 dBm at every corner. It reads +4.2 dBm at tt,
+-0.65 dBm at ss_cold, +0.98 dBm at ss_hot, +7.9 dBm at ff_cold and
++13.0 dBm at ff_hot. Three attempts are recorded in doc/design_notes.rst and
+on the row; the best figure of the drawn chain, -0.21 dBm at ss_cold, came
+before the s2d's gate pull-up that the crossings' saturation margins needed.
+The front share at the s2d input reads at least +4.75 dBm (ss_hot) against
+its +4.5 dBm budget. The IIP3 shares at the LNA output and the s2d input read
+at least 1.92 and 1.72 dBm (ss_hot) against their +1 dBm budget.
 
 ### Budgets
 
@@ -91,17 +96,16 @@ stand in `signoff/pending` with their figures:
 
 | Target | Budget | Figure |
 |---|---|---|
-| Gain at code 0, worst | at least 11.5 dB | 11.20 dB at ff_hot |
-| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.77 dB at ff_hot |
-| S11, typical | at most -10 dB | -9.3 dB at tt (the worst-corner budget of -8 dB is met) |
-| LNA loop gain margin | at least 12 dB | 10.72 dB at ss_cold |
+| Gain at code 0, worst | at least 11.5 dB | 11.31 dB at ff_hot |
+| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.76 dB at ff_hot |
+| S11, typical | at most -10 dB | -9.25 dB at tt (the worst-corner budget of -8 dB is met) |
+| LNA loop gain margin | at least 12 dB | 10.73 dB at ss_cold |
 | Active power | at most 28 mW | 30.5 mW |
-| IIP2, typical | at least +8 dBm | +5.3 dBm at tt, before the three blocks were drawn |
+| IIP2, typical | at least +8 dBm | +4.2 dBm at tt |
 
-The steps now meet their targets: 2.89 to 3.14 dB at tt, 2.72 to 3.28 dB at
-worst and 2.66 to 3.32 dB under mismatch. IIP3 (-1.3 dBm at tt, -5.91 dBm at
-worst) and the phase margin (84.2 deg) meet theirs too. Those figures are from
-the clean-clone run named above.
+The steps meet their targets: 2.90 to 3.14 dB at tt, 2.71 to 3.28 dB at worst
+and 2.65 to 3.30 dB under mismatch. IIP3 (-1.3 dBm at tt, -5.72 dBm at worst)
+and the phase margin (84.3 deg) meet theirs too.
 
 ## Set-up and use
 
@@ -126,7 +130,9 @@ make check
 `make check` builds the sequencer for ngspice, draws the five blocks with
 Magic, runs the Python tests, and runs `signoff run` on every configuration in
 `signoff/`. `arofe.toml` simulates every bench at every corner with all five
-blocks extracted, runs the model against the transistors and takes the
+blocks extracted (`make merged` writes Magic's extraction of each block to
+build/merged/ with each device's parallel fingers merged by `arofe.merge`),
+runs the model against the transistors and takes the
 sequencer through the OpenROAD flow. `att_in.toml`, `lna.toml`,
 `att_rear.toml`, `s2d.toml` and `bias.toml` check and extract the drawn blocks
 (DRC in KLayout and Magic, LVS in netgen, the LEF abstract) against a row of
@@ -139,6 +145,7 @@ with them.
 | `make typ CODE=n` | Gain, noise figure and S11 at 950, 1550 and 2150 MHz at tt |
 | `make corners CODE=n` | The same at each corner |
 | `make wake` | Settling of the 950 MHz gain after PD falls, with the sequencer acting |
+| `make merged` | Magic's extraction of each drawn block, through `signoff extract`, with each device's parallel fingers merged, in build/merged/ for the chain's configurations |
 | `make layout` | Draws the five blocks, runs their sign-off (DRC, LVS, extraction, LEF) and prints the tt figures of the chain on the extractions |
 | `make layout-png` | Pictures of the drawn blocks and the routed sequencer in doc/ |
 | `make crossings` | Each block's short benches at the crossings of the ranges, outside CI |
@@ -216,21 +223,21 @@ bench prints the model's gain error against it at 1550 MHz. The model's steps
 are a project row of their own (model_step, 2.4 to 3.6 dB).
 
 The model bench at each corner (`make model` of 2026-12-23, on the design of
-the sign-off run above, with att_in and the LNA extracted) gives the figures
+the sign-off run above, with all five blocks extracted) gives the figures
 below. The iip3 column is the transistor two-tone run of that sign-off.
 
 | Corner | Worst gain error | Model steps, 950 to 2150 MHz | Model NF at 1550 MHz | Transistor chain NF at 1550 MHz | Model IIP3 at 970 MHz | iip3 bench | Model IIP3 of code 0 over the band |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0001 dB | 2.78 to 3.20 dB | 5.08 dB | 5.08 dB | -1.6 dBm | -1.6 dBm | -1.6 to -1.2 dBm |
-| ss_cold | 0.0001 dB | 2.75 to 3.31 dB | 4.20 dB | 4.20 dB | -5.1 dBm | -5.2 dBm | -5.1 to -4.8 dBm |
-| ss_hot | 0.0001 dB | 2.74 to 3.28 dB | 5.92 dB | 5.92 dB | -3.1 dBm | -2.9 dBm | -3.1 to -2.7 dBm |
-| ff_cold | 0.0001 dB | 2.79 to 3.27 dB | 4.45 dB | 4.45 dB | -2.6 dBm | -2.5 dBm | -2.6 to -2.3 dBm |
-| ff_hot | 0.0001 dB | 2.79 to 3.21 dB | 6.44 dB | 6.44 dB | 1.7 dBm | 1.8 dBm | 1.7 to 2.3 dBm |
+| tt | 0.0005 dB | 2.90 to 3.14 dB | 5.10 dB | 5.10 dB | -1.3 dBm | -1.3 dBm | -1.3 to -0.8 dBm |
+| ss_cold | 0.0005 dB | 2.86 to 3.24 dB | 4.23 dB | 4.23 dB | -5.7 dBm | -5.7 dBm | -5.7 to -5.4 dBm |
+| ss_hot | 0.0005 dB | 2.74 to 3.28 dB | 5.95 dB | 5.95 dB | -3.4 dBm | -3.3 dBm | -3.4 to -2.9 dBm |
+| ff_cold | 0.0006 dB | 2.73 to 3.21 dB | 4.47 dB | 4.47 dB | -1.8 dBm | -1.8 dBm | -1.8 to -1.4 dBm |
+| ff_hot | 0.0007 dB | 2.71 to 3.14 dB | 6.48 dB | 6.48 dB | -2.3 dBm | -2.3 dBm | -2.3 to -1.8 dBm |
 
 The gain error is that of a linear cascade of the same devices at the same
 operating points, so it stays far under the 0.5 dB row. The model's noise
 figure agrees with the noise bench to 0.001 dB, and its IIP3 with the iip3
-bench to within 0.4 dB. Records too long for sign-off, such as the steps and
+bench to within 0.1 dB. Records too long for sign-off, such as the steps and
 IIP3 of every code across the band, come from the model's Touchstone files and
 say so.
 
