@@ -472,6 +472,12 @@ there. The rest of the product is the quad's and the common mode that the
 tail and top capacitances still leak. The LNA's own product, +5.0 dBm at its
 output at ss_cold, was not attacked, because the LNA is drawn.
 
+With all five blocks drawn the chain read -0.21 dBm at ss_cold (commit
+218ca05), and after the s2d's gate pull-up of "The s2d's PMOS devices at the
+crossings" it reads -0.65 dBm at ss_cold and +0.98 dBm at ss_hot, the front
+share at least +4.75 dBm (``signoff run signoff/arofe.toml`` at commit
+d6d0f4a). The row stays in ``signoff/pending`` with these attempts on it.
+
 IIP2 budget
 -----------
 
