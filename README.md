@@ -44,8 +44,10 @@ That run took 563 s and ended SIGNOFF OPEN: 38 of 39 rows met, 4 of 4 faults
 caught, and only the project's own IIP2 row missed, which stands in
 `signoff/pending`. The typical corner is tt (1.8 V, 27 C), and the worst case
 is taken over the five corners of the specification. The sign-off table calls
-every analog row met, none "on the schematic". CI's own run on a clean clone
-is reported in the closing note of the work, with its duration.
+every analog row met, none "on the schematic". A clean clone of commit
+b254190 (the same circuits) ran `.ci/run` with an empty HOME in 470 s and
+exited 0: `arofe.toml` ended SIGNOFF OPEN with the same figures and IIP2 its
+only open row, and the other six configurations ended SIGNOFF PASS.
 
 | Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
