@@ -218,8 +218,9 @@ stands in ``signoff/pending``.
      - serious
      - The s2d's PMOS pair runs from a current source under the common-mode
        loop in place of poly. Three attempts are recorded in the design
-       notes. The row still misses at the slow corners and stands in
-       ``signoff/pending``.
+       notes. The row still misses at the slow corners (-0.65 dBm at
+       ss_cold on the drawn chain, ``signoff run signoff/arofe.toml`` at
+       commit d6d0f4a) and stands in ``signoff/pending``.
      - ``iip2`` and ``iip2_rear_share`` at every corner, the extractor's
        known-answer tests (tests/test_iip2.py)
    * - D2
