@@ -18,7 +18,7 @@ import numpy as np
 from arofe import number as spice_number, raw, read_text, run
 from arofe.report import figures_by_frequency
 from arofe.settle import FINAL_WINDOWS, settle_time, window_amplitudes
-from arofe.sweep import CORNERS, EXTRACTED, STEP_MAX_DB, STEP_MIN_DB, centre_index, read_runs, steps_db
+from arofe.sweep import CORNERS, EXTRACTED, SUBCIRCUIT, STEP_MAX_DB, STEP_MIN_DB, centre_index, read_runs, steps_db
 
 CONFIG = "signoff/arofe.toml"
 SIGNOFF_RUN = "build/signoff/arofe"
@@ -181,7 +181,6 @@ def check_same_run(values, report, path):
                              f"the two files are from different runs")
 
 
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\w+)", re.MULTILINE | re.IGNORECASE)
 ALL_EXTRACTED = frozenset(["*"])
 
 

@@ -12,7 +12,7 @@ from skrf.network import cascade_list, z2s
 
 from arofe import note, raw, run as run_main
 from arofe.steps import CODES, steps_db
-from arofe.sweep import describe_blocks, extracted_cells, schematic_cells
+from arofe.sweep import describe_blocks, netlist_cells
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -269,8 +269,7 @@ def load_summaries(folder, corners=None):
 
 def netlist_words(summaries):
     """Say which blocks the model runs took from layout, from each run's cells.spice."""
-    kinds = {(tuple(extracted_cells(summary["folder"])), tuple(schematic_cells(summary["folder"])))
-             for summary in summaries}
+    kinds = {netlist_cells(summary["folder"]) for summary in summaries}
     if len(kinds) != 1:
         raise ValueError("the model runs were not all made on the same extracted blocks")
     return describe_blocks(*kinds.pop())

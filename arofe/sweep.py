@@ -80,19 +80,14 @@ def read_corner(folder, name=None):
         matches.append(s11)
         date = date or raw_date(plot.date)
     return Corner(name or folder.name, freq, np.array(gains), np.array(matches), date,
-                  tuple(extracted_cells(folder)), tuple(schematic_cells(folder)))
+                  *netlist_cells(folder))
 
 
-def extracted_cells(folder):
-    """Return the blocks that a run simulated from their extracted layouts, read from its cells.spice."""
-    return sorted(set(EXTRACTED.findall(read_text(Path(folder) / "cells.spice"))))
-
-
-def schematic_cells(folder):
-    """Return the blocks of a run's cells.spice that were not extracted."""
+def netlist_cells(folder):
+    """Return the blocks that a run took from their extracted layouts, and the others, from its cells.spice."""
     text = read_text(Path(folder) / "cells.spice")
-    blocks = set(SUBCIRCUIT.findall(text))
-    return sorted(blocks - set(EXTRACTED.findall(text)))
+    extracted = set(EXTRACTED.findall(text))
+    return tuple(sorted(extracted)), tuple(sorted(set(SUBCIRCUIT.findall(text)) - extracted))
 
 
 def centre_index(freq):

@@ -161,5 +161,5 @@ def test_every_block_extracted(tmp_path):
         "* att_in, extracted by the project\n.subckt att_in a b\n.ends\n"
         "* lna, extracted by the project\n.subckt lna a b\n.ends\n")
     corner = sweep.Corner("tt", FREQS, np.zeros((8, len(FREQS))), np.zeros((8, len(FREQS))), "",
-                          tuple(sweep.extracted_cells(tmp_path)), tuple(sweep.schematic_cells(tmp_path)))
+                          *sweep.netlist_cells(tmp_path))
     assert sweep.describe_netlists([corner]) == "every block (att_in, lna) extracted"
