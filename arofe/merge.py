@@ -3,8 +3,9 @@
 """Merge the parallel fingers of a flat extracted netlist.
 
 Magic extracts each finger of a multi-finger transistor as a device of its own,
-so the drawn chain holds about 700 transistors where the schematic holds 60, and
-a transient bench runs about six times slower on it. Fingers that share all four
+so the five drawn blocks hold 595 transistors where their schematics hold 68,
+and a transient bench runs about six times slower on them (one iip2 run at tt:
+171 s against 29 s). Fingers that share all four
 nets, the model, the width and the length are one transistor in parallel. Each
 such group is written once with
 
@@ -26,55 +27,55 @@ import re
 import sys
 from pathlib import Path
 
+from arofe import number
+
 # The kit's transistors; a name of this shape with other than four nets is an error
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 AREAS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """Read a SPICE number with its scale letter, such as 1.07734k."""
-    found = NUMBER.match(text)
-    if not found:
-        raise ValueError(text)
-    value = float(found.group(1))
-    return value * SCALE[found.group(2).lower()] if found.group(2) else value
 
 
 class MergeError(ValueError):
     """A line that the merge can't read."""
 
 
-def parse_instance(line, number):
-    """Split a transistor line into name, nets, model and parameters, or return None."""
+def transistor_words(line):
+    """Return a transistor line's words and its nodes (nets, then model), or None for any other line."""
     words = line.split()
     if not words or words[0][0] not in "Xx":
         return None
     nodes = [word for word in words[1:] if "=" not in word]
     if not nodes or not TRANSISTOR.match(nodes[-1]):
         return None
+    return words, nodes
+
+
+def parse_instance(line, line_number):
+    """Split a transistor line into name, nets, model and parameters, or return None."""
+    found = transistor_words(line)
+    if found is None:
+        return None
+    words, nodes = found
     if words[1:len(nodes) + 1] != nodes:
-        raise MergeError(f"line {number}: a parameter comes before the model: {line}")
+        raise MergeError(f"line {line_number}: a parameter comes before the model: {line}")
     if len(nodes) != 5:
-        raise MergeError(f"line {number}: a transistor needs four nets and a model: {line}")
+        raise MergeError(f"line {line_number}: a transistor needs four nets and a model: {line}")
     parameters = {}
     for word in words[len(nodes) + 1:]:
         key, _, value = word.partition("=")
         key = key.lower()
         if not key or not value or key in parameters:
-            raise MergeError(f"line {number}: parameter '{word}' can't be read: {line}")
+            raise MergeError(f"line {line_number}: parameter '{word}' can't be read: {line}")
         if key in ("m", "mult", "nf"):
-            raise MergeError(f"line {number}: the device is already multiplied ({key}): {line}")
+            raise MergeError(f"line {line_number}: the device is already multiplied ({key}): {line}")
         parameters[key] = value
     for key in AREAS:
         if key not in parameters:
-            raise MergeError(f"line {number}: the device has no {key}: {line}")
+            raise MergeError(f"line {line_number}: the device has no {key}: {line}")
         try:
-            parameters[key] = spice_number(parameters[key])
+            parameters[key] = number(parameters[key])
         except ValueError as error:
-            raise MergeError(f"line {number}: {key} is not a number: {line}") from error
+            raise MergeError(f"line {line_number}: {key} is not a number: {line}") from error
     return words[0], nodes[:4], nodes[4], parameters
 
 
@@ -91,10 +92,10 @@ def merge_lines(lines):
     """Return the lines with each group of parallel fingers written once."""
     groups = {}
     order = []
-    for number, line in enumerate(lines, start=1):
+    for line_number, line in enumerate(lines, start=1):
         if line.startswith("+"):
-            raise MergeError(f"line {number}: continuation lines are not read: {line}")
-        parsed = parse_instance(line, number)
+            raise MergeError(f"line {line_number}: continuation lines are not read: {line}")
+        parsed = parse_instance(line, line_number)
         if parsed is None:
             order.append(line)
             continue
@@ -127,10 +128,9 @@ def count_transistors(lines):
     """Return the fingers that the lines hold: one a line, or m where it is given."""
     total = 0
     for line in lines:
-        words = line.split()
-        nodes = [word for word in words[1:] if "=" not in word]
-        if words and words[0][0] in "Xx" and nodes and TRANSISTOR.match(nodes[-1]):
-            counts = [int(word.split("=")[1]) for word in words if word.lower().startswith("m=")]
+        found = transistor_words(line)
+        if found:
+            counts = [int(word.split("=")[1]) for word in found[0] if word.lower().startswith("m=")]
             total += counts[0] if counts else 1
     return total
 
@@ -150,8 +150,8 @@ def main(argv=None):
     if before != after or before == 0:
         print(f"merge: {args.netlist}: {before} fingers in, {after} out", file=sys.stderr)
         return 1
-    lines_in = sum(1 for line in lines if parse_instance(line, 0))
-    lines_out = len(merged) - (len(lines) - lines_in)
+    lines_in = sum(1 for line in lines if transistor_words(line))
+    lines_out = sum(1 for line in merged if transistor_words(line))
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text("\n".join(merged) + "\n")
     print(f"merge: {args.netlist}: {lines_in} transistor lines into {lines_out}, {before} fingers kept")

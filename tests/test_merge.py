@@ -7,11 +7,10 @@ import subprocess
 
 import pytest
 
-from arofe import merge
+from arofe import merge, number
 from conftest import CASES
 
 CASE = CASES / "merge_fingers.spice"
-
 
 
 def words_of(line):
@@ -49,11 +48,11 @@ def test_other_lines_kept():
 
 
 def test_scale_letters():
-    assert merge.spice_number("1.07734k") == pytest.approx(1077.34)
-    assert merge.spice_number("2meg") == pytest.approx(2e6)
-    assert merge.spice_number("3.1") == pytest.approx(3.1)
+    assert number("1.07734k") == pytest.approx(1077.34)
+    assert number("2meg") == pytest.approx(2e6)
+    assert number("3.1") == pytest.approx(3.1)
     with pytest.raises(ValueError):
-        merge.spice_number("3.1x")
+        number("3.1x")
 
 
 @pytest.mark.parametrize("line", [
