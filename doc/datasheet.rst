@@ -280,7 +280,7 @@ DRC, LVS and the LEF check. Their extracted netlists replace the schematics in
 every figure marked extracted. The chain is simulated on Magic's extraction
 with each device's parallel fingers written once with a multiplier, which
 gives the same answer as the separate fingers and runs about five times faster
-(design notes, "Every finger a device").
+(design notes, "Every finger a device", which names the runs).
 
 .. figure:: layout_att_in.png
 

@@ -556,7 +556,7 @@ own. The five drawn blocks held 595 transistors where the schematics hold 68
 (the LNA alone 272, the s2d 166 counting dummies), and each is a full BSIM4
 evaluation at every time point. The iip2 bench at tt took 171 s on the
 extraction against 29 s on the schematics (``signoff sim`` of one run, one
-thread each). The transient benches on eight cores then set CI's length.
+thread each, at commit a0c76ce). The transient benches on eight cores then set CI's length.
 
 Fingers that share all four nets, the model, the width and the length are
 one transistor in parallel. ``arofe.merge`` writes each such group once, with
@@ -568,7 +568,10 @@ wiring capacitance is Magic's own. The 595 fingers become 96 device lines. The
 chain configurations (``arofe.toml``, ``arofe_crossings.toml``) simulate that
 netlist through ``extracted``, and each block's own configuration still checks
 and simulates Magic's unmerged one. The same iip2 run gave 4.4883 dBm on the
-merged netlist and 4.4884 dBm on the unmerged one, in 35 s. tests/test_merge.py
+merged netlist and 4.4884 dBm on the unmerged one, in 35 s (commit 0a470f0).
+The first merge stopped on the bias block, whose dummy fingers carry source
+areas that Magic writes with a scale letter (``ps=1.07734k``); the merge now
+reads them with the package's SPICE number reader. tests/test_merge.py
 runs a case of seven fingers through ngspice both ways and finds the operating
 current and the 1 GHz input admittance equal to 1e-6.
 
@@ -589,12 +592,13 @@ pair's gate tap only trades one for the other. Lowering vcm widens both, at the
 cost of the NMOS pair's headroom.
 
 - A 60 um pull-up from vdd to the top source's gate, with the tap at 8 um: 0.070
-  and 0.071 V at the two crossings, but vcm fell by about 60 mV and the chain's
+  and 0.071 V at the two crossings (``signoff sim`` of lnaop at commit 751363a), but vcm fell by about 60 mV and the chain's
   IIP2 at ss_cold by 1.8 dB, to -2.02 dBm (``signoff run signoff/arofe.toml``
   at commit 751363a). Rejected.
 - The top source twice as wide (960 um): the NMOS pair gained 0.05 V at
   ss_cold, but the PMOS pair fell to -0.004 V at the crossing, and IIP2 at
-  ss_cold fell by 0.8 dB on the schematics, so the headroom is not the whole
+  ss_cold fell by 0.8 dB on the schematics (``signoff sim --schematic`` of
+  lnaop and iip2 on commit 0a470f0 with the size changed in a scratch copy), so the headroom is not the whole
   of the s2d's second-order product. Rejected.
 - Kept: a 100 um pull-up in two 50 um units, the same poly as the divider, which
   lowers vcm by about 20 mV. The PMOS pair keeps 0.060 V at
@@ -603,6 +607,17 @@ cost of the NMOS pair's headroom.
   both configurations at commit e645b53). IIP2 reads -0.65 dBm at ss_cold and
   +0.98 dBm at ss_hot, against -0.21 and +1.38 dBm before
   (``signoff sim signoff/arofe.toml iip2`` at the five corners, same commit).
+
+Records that called the drawn chain half schematic
+--------------------------------------------------
+
+The band sweep and model records named the extracted blocks and then added
+"the other blocks from their schematics" whatever was left, and the model
+record said "att_in and the LNA extracted" in fixed words. With all five drawn,
+the first regenerated sweep read "att_in and att_rear and bias and lna and s2d
+extracted and the other blocks from their schematics". Both generators now
+read each run's cells.spice for the blocks that were not extracted too, and
+say "every block extracted" when there are none (tests/test_sweep.py).
 
 Layout: Magic rule errors in the first drawings
 -----------------------------------------------
