@@ -592,7 +592,7 @@ pair's gate tap only trades one for the other. Lowering vcm widens both, at the
 cost of the NMOS pair's headroom.
 
 - A 60 um pull-up from vdd to the top source's gate, with the tap at 8 um: 0.070
-  and 0.071 V at the two crossings (``signoff sim`` of lnaop at commit 751363a), but vcm fell by about 60 mV and the chain's
+  and 0.072 V at the two crossings (``signoff sim`` of lnaop at commit 751363a), but vcm fell by about 60 mV and the chain's
   IIP2 at ss_cold by 1.8 dB, to -2.02 dBm (``signoff run signoff/arofe.toml``
   at commit 751363a). Rejected.
 - The top source twice as wide (960 um): the NMOS pair gained 0.05 V at
