@@ -45,7 +45,7 @@ caught, and only the project's own IIP2 row missed, which stands in
 `signoff/pending`. The typical corner is tt (1.8 V, 27 C), and the worst case
 is taken over the five corners of the specification. The sign-off table calls
 every analog row met, none "on the schematic". A clean clone of commit
-b254190 (the same circuits) ran `.ci/run` with an empty HOME in 470 s and
+7a62ac5 (the same circuits) ran `.ci/run` with an empty HOME in 413 s and
 exited 0: `arofe.toml` ended SIGNOFF OPEN with the same figures and IIP2 its
 only open row, and the other six configurations ended SIGNOFF PASS.
 
