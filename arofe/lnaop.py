@@ -31,6 +31,11 @@ def read_groups(text):
     return groups
 
 
+def net_name(node):
+    """Return the net of a node; a resistance extraction names a net's terminals NET__LABEL."""
+    return node.split("__")[0]
+
+
 def find_devices(netlist, group):
     """Return the instance names in the group's cell with its model, gate and channel nets."""
     names = []
@@ -41,7 +46,7 @@ def find_devices(netlist, group):
         nodes = instance_nodes(words)
         if len(nodes) != 5 or nodes[-1].lower() != group["model"]:
             continue
-        drain, gate, source = nodes[0], nodes[1], nodes[2]
+        drain, gate, source = (net_name(node) for node in nodes[:3])
         if gate == group["gate"] and {drain, source} == group["channel"]:
             names.append(words[0].lower())
     if not names:

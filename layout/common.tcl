@@ -154,3 +154,77 @@ proc via12 {x y} {
     via1 $x $y
     via2 $x $y
 }
+
+# Source and drain strips of a placed MOS device: each strip is covered over
+# the whole finger width by a via1 column and a 0.28 um metal2 strip, so that
+# no finger reaches its strap through a single cut
+proc fingers {x y nf wf} {
+    set low [expr {$y - $wf / 2.0}]
+    set high [expr {$y + $wf / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set s [strip $x $nf $k]
+        rect metal1 [expr {$s - 0.13}] $low [expr {$s + 0.13}] $high
+        rect metal2 [expr {$s - 0.14}] $low [expr {$s + 0.14}] $high
+        rect via1 [expr {$s - 0.13}] [expr {$low + 0.03}] [expr {$s + 0.13}] [expr {$high - 0.03}]
+    }
+}
+
+# Metal3 strap across a device's strips of one parity (0 for the even
+# strips, 1 for the odd), centred at y + offset and height tall, with a via2
+# column on each of its strips; returns the strap's x extent
+proc strap3 {x y nf wf parity offset height} {
+    set centre [expr {$y + $offset}]
+    set half [expr {$height / 2.0}]
+    set first [strip $x $nf $parity]
+    set last [strip $x $nf [expr {$nf - ($nf - $parity) % 2}]]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set s [strip $x $nf $k]
+        rect via2 [expr {$s - 0.14}] [expr {$centre - $half + 0.025}] [expr {$s + 0.14}] [expr {$centre + $half - 0.025}]
+    }
+    rect metal3 [expr {$first - 0.165}] [expr {$centre - $half}] [expr {$last + 0.165}] [expr {$centre + $half}]
+    return [list [expr {$first - 0.165}] [expr {$last + 0.165}]]
+}
+
+# Metal1 frame joining every gate pad of a placed device, its left side at the first strip less 0.6
+proc gateframe {x y nf wf} {
+    set first [strip $x $nf 0]
+    set last [strip $x $nf $nf]
+    set top [expr {$y + $wf / 2.0 + 0.16}]
+    set bottom [expr {$y - $wf / 2.0 - 0.16}]
+    set left [expr {$first - 0.6}]
+    set right [expr {$last - 0.24 + 0.145}]
+    if {$nf == 1} {
+        set right [expr {$x + 0.145}]
+    }
+    rect metal1 $left $top $right [expr {$top + 0.23}]
+    rect metal1 $left [expr {$bottom - 0.23}] $right $bottom
+    rect metal1 $left [expr {$bottom - 0.23}] [expr {$left + 0.23}] [expr {$top + 0.23}]
+}
+
+# Via3 array over a rectangle of metal3 and metal4
+proc via3area {x1 y1 x2 y2} {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# Via4 array over a rectangle of metal4 and metal5
+proc via4area {x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via4 [expr {$x1 + 0.19}] [expr {$y1 + 0.19}] [expr {$x2 - 0.19}] [expr {$y2 - 0.19}]
+}
+
+# Via2 array over a rectangle of metal2 and metal3
+proc via2area {x1 y1 x2 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+}
+
+# Via1 array over a rectangle of metal1 and metal2
+proc via1area {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.085}] [expr {$y1 + 0.085}] [expr {$x2 - 0.085}] [expr {$y2 - 0.085}]
+}

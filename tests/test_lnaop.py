@@ -46,6 +46,20 @@ def test_devices_found_in_schematic_and_extraction():
     assert find_devices(EXTRACTED, GROUPS[0]) == ["x0", "x1"]
     assert find_devices(EXTRACTED, GROUPS[1]) == ["x3"]
 
+# a resistance extraction gives each terminal a node of its own on the net
+RESISTIVE = """.subckt lna in out ib pd vdd vss
+X0 cn__label3xt0 g1__label1xt2 vss__label9xt4 vss__label9xt5 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15
+X1 cn__label3xt1 rtop__label2xt0 vss__label9xt6 vss__label9xt7 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15
+X2 vdd__label8xt0 pb__label4xt0 d__label0xt3 vdd__label8xt1 sky130_fd_pr__pfet_01v8 w=5 l=0.15
+Rw0 vss vss__label9xt4 0.1
+.ends lna
+"""
+
+
+def test_devices_found_in_resistance_extraction():
+    assert find_devices(RESISTIVE, GROUPS[0]) == ["x0"]
+    assert find_devices(RESISTIVE, GROUPS[1]) == ["x2"]
+
 
 def test_devices_refuse_an_empty_group():
     group = dict(GROUPS[0], gate="nowhere")
