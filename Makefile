@@ -43,12 +43,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -s $@ || (echo "layout: $@ was not written" >&2; exit 1)
 	@test -s build/layout/$*.lef || (echo "layout: build/layout/$*.lef was not written" >&2; exit 1)
 
-# Drawn blocks as the chain simulates them: Magic's extraction, each device's parallel fingers merged
+# Drawn blocks as the transient configurations simulate them: Magic's
+# capacitance-only extraction, each device's parallel fingers merged
 merged: $(DRAWN:%=build/merged/%.spice)
 
-build/merged/%.spice: build/layout/%.gds signoff/%.toml arofe/merge.py
+build/merged/%.spice: build/layout/%.gds layout/extract.toml arofe/merge.py
 	@mkdir -p build/merged
-	@signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || (cat build/merged/$*.log; exit 1)
+	@signoff extract layout/extract.toml $* > build/merged/$*.log 2>&1 || (cat build/merged/$*.log; exit 1)
 	$(PYTHON) -m arofe.merge build/extracted/$*.spice -o $@
 
 # Gain, noise figure and S11 at tt
