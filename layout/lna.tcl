@@ -7,28 +7,74 @@ load lna -force
 mimcolumn XCin 15 16 27.43 27.43 6
 
 # Gain stack: M1 and M2 split in halves around their 1/80 replicas
-place XM1a sky130_fd_pr__nfet_01v8 56 20 w 3.75 l 0.15 nf 40
-straps 56 20 40 3.75 -1.0 1.0
-place XM1b sky130_fd_pr__nfet_01v8 80 20 w 3.75 l 0.15 nf 40
-straps 80 20 40 3.75 -1.0 1.0
+# M1's even strips are its sources on vss, M2's its sources on cn.
+foreach {half x} {a 56 b 80} {
+    place XM1$half sky130_fd_pr__nfet_01v8 $x 20 w 3.75 l 0.15 nf 40 viagb 100 viagt 100
+    fingers $x 20 40 3.75
+    gateframe $x 20 40 3.75
+    set source($half) [strap3 $x 20 40 3.75 0 -1.0 1.6]
+    strap3 $x 20 40 3.75 1 1.0 1.6
+    place XM2$half sky130_fd_pr__nfet_01v8_lvt $x 30 w 3.75 l 0.15 nf 40 viagb 100 viagt 100
+    fingers $x 30 40 3.75
+    gateframe $x 30 40 3.75
+    strap3 $x 30 40 3.75 0 -1.0 1.6
+    set drain($half) [strap3 $x 30 40 3.75 1 1.0 1.6]
+}
 place XM1r sky130_fd_pr__nfet_01v8 68 20 w 3.75 l 0.15 nf 1
-place XM2a sky130_fd_pr__nfet_01v8_lvt 56 30 w 3.75 l 0.15 nf 40
-straps 56 30 40 3.75 -1.0 1.0
-place XM2b sky130_fd_pr__nfet_01v8_lvt 80 30 w 3.75 l 0.15 nf 40
-straps 80 30 40 3.75 -1.0 1.0
 place XMrc sky130_fd_pr__nfet_01v8_lvt 68 30 w 3.75 l 0.15 nf 1
 
-# cn between the stacks
-foreach x {50 56 62 74 80 86} {
-    via2 $x 21.0
-    via2 $x 29.0
-    rect metal3 [expr {$x - 0.165}] 20.835 [expr {$x + 0.165}] 29.165
+# M1's sources down to the vss plane on metal5
+foreach half {a b} {
+    lassign $source($half) left right
+    via3area $left 18.2 $right 19.8
+    via4area $left 18.2 $right 19.8
 }
 
-# g1 across the replica on metal2, then to the input capacitor on metal4
-via1 50 22.25
-via1 84 22.25
-rect metal2 49.84 22.12 84.16 22.38
+# replica source onto M1a's last source strip
+rect metal1 65.6 18.2 67.91 18.5
+
+# cn between the stacks, and across the replicas on metal4
+foreach x {50 56 62 74 80 86} {
+    rect metal3 [expr {$x - 0.5}] 21.8 [expr {$x + 0.5}] 28.2
+}
+via3area 61.5 24.0 62.5 25.5
+via3area 73.5 24.0 74.5 25.5
+rect metal4 61.5 24.0 74.5 25.5
+
+# d from both M2 halves joined on metal4
+foreach half {a b} {
+    lassign $drain($half) left right
+    via3area $left 30.2 $right 31.8
+}
+rect metal4 [lindex $drain(a) 0] 30.2 [lindex $drain(b) 1] 31.8
+
+# g1 along the top of the M1 gate frames on metal2, the halves joined over the replica
+foreach x {56 80} {
+    set left [expr {$x - 9.6 - 0.6}]
+    set right [expr {$x + 9.6 - 0.24 + 0.145}]
+    rect metal1 $left 22.035 $right 22.295
+    rect via1 [expr {$left + 0.03}] 22.035 [expr {$right - 0.03}] 22.295
+    rect metal1 $left 17.705 $right 17.965
+    rect metal2 $left 17.705 $right 17.965
+    rect via1 [expr {$left + 0.03}] 17.705 [expr {$right - 0.03}] 17.965
+}
+rect metal2 45.8 22.035 89.505 22.295
+
+# M1 and M2 guard rings to the vss plane, because the bodies carry RF current through the rings
+foreach x {49 55 61 73 79 85} {
+    via1 $x 17.34
+    rect metal2 [expr {$x - 0.5}] 15.1 [expr {$x + 0.5}] 17.47
+    via2area [expr {$x - 0.8}] 15.1 [expr {$x + 0.8}] 16.9
+    via3area [expr {$x - 0.8}] 15.1 [expr {$x + 0.8}] 16.9
+    via4area [expr {$x - 0.8}] 15.1 [expr {$x + 0.8}] 16.9
+}
+foreach x {53 59 77 83} {
+    via1 $x 27.34
+    rect metal2 [expr {$x - 0.5}] 23.2 [expr {$x + 0.5}] 27.47
+    via2area [expr {$x - 0.8}] 23.2 [expr {$x + 0.8}] 24.8
+    via3area [expr {$x - 0.8}] 23.2 [expr {$x + 0.8}] 24.8
+    via4area [expr {$x - 0.8}] 23.2 [expr {$x + 0.8}] 24.8
+}
 rect metal1 44.3 19.885 46.03 20.115
 via1 44.6 20.0
 via2 44.0 20.0
@@ -39,52 +85,54 @@ rect metal4 20 30.4 44.3 31.0
 
 # ib along the top of the M2 row
 rect metal1 65.4 32.035 69.9 32.265
+rect metal1 45.27 32.035 46.03 32.265
 rect metal1 67.855 27.6 68.145 27.965
 rect metal1 67.855 22.035 68.145 22.4
-
-# vss under M1 across the replica, replica source onto it
-rect metal2 46.24 18.87 89.76 19.13
-via1 67.78 19.0
 
 # rmid between the replicas on metal3
 via12 68.22 19.9
 via12 68.22 29.4
 rect metal3 68.055 19.735 68.385 29.565
 
-# cn joined across the replica
-rect metal2 65.6 20.87 70.4 21.13
-
-# Load resistors, vdd on top and d below
+# Load resistors, vdd on a metal2 plate above and d from M2a straight below
 foreach {name x} {XRLa 48 XRLb 52.5 XRLc 57 XRLd 61.5} {
     place $name sky130_fd_pr__res_high_po_2p85 $x 44 l 1.76
-    foreach dx {-0.8 0 0.8} {
-        via1 [expr {$x + $dx}] 45.96
-        via1 [expr {$x + $dx}] 42.04
-    }
+    via1area [expr {$x - 1.2}] 45.05 [expr {$x + 1.2}] 46.7
+    via1area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.95
+    via2area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.3
+    rect metal3 [expr {$x - 0.5}] 31.8 [expr {$x + 0.5}] 42.3
 }
-rect metal2 46.3 45.8 62.4 46.12
-rect metal2 46.3 41.88 111.0 42.2
+rect metal2 46.5 45.0 63.0 61.3
+via2area 46.6 60.1 62.9 61.3
+via3area 46.6 60.1 62.9 61.3
+rect metal2 46.3 41.7 111.0 42.4
 
 # PMOS source beside the load
 place XMP sky130_fd_pr__pfet_01v8 76 48 w 10 l 0.15 nf 14
-straps 76 48 14 10 2.5 -2.5
-rect metal2 75.87 41.88 76.13 45.5
+fingers 76 48 14 10
+gateframe 76 48 14 10
+set supply(XMP) [strap3 76 48 14 10 0 2.5 3.0]
+strap3 76 48 14 10 1 -2.5 3.0
 mcon 79.93 50.5
 via1 79.93 50.5
 rect metal2 79.4 50.37 80.1 50.63
 
-# d from the M2 drains up to the load
-foreach x {50 60 75 85} {
-    via2 $x 31.0
-    via2 $x 42.04
-    rect metal3 [expr {$x - 0.165}] 30.835 [expr {$x + 0.165}] 42.205
+# d from M2b and the PMOS source to the d line
+foreach x {75.5 85} {
+    rect metal3 [expr {$x - 0.5}] 31.8 [expr {$x + 0.5}] 42.4
+    via2area [expr {$x - 0.5}] 41.7 [expr {$x + 0.5}] 42.4
 }
+rect metal3 75.0 42.4 76.0 44.0
 
 # Followers in their own p-wells inside one deep n-well
-place XM3 sky130_fd_pr__nfet_01v8_lvt 102 48 w 10 l 0.15 nf 20
-straps 102 48 20 10 2.5 -2.5
-place XM4 sky130_fd_pr__nfet_01v8_lvt 116 48 w 10 l 0.15 nf 20
-straps 116 48 20 10 2.5 -2.5
+# Their even strips are the sources, the odd strips the drains on vdd.
+foreach {name x} {XM3 102 XM4 116} {
+    place $name sky130_fd_pr__nfet_01v8_lvt $x 48 w 10 l 0.15 nf 20
+    fingers $x 48 20 10
+    gateframe $x 48 20 10
+    strap3 $x 48 20 10 0 -2.5 3.0
+    set supply($name) [strap3 $x 48 20 10 1 2.5 3.0]
+}
 isowell 94 39.6 124.5 56.4
 rect nwell 108.1 40.6 109.9 55.4
 
@@ -103,36 +151,44 @@ foreach x {96.715 110.715} {
 
 # well tap to vdd
 via1 123.8 39.9
-rect metal2 123.64 39.77 123.96 58.3
+rect metal2 123.64 39.77 123.96 61.3
+via2area 123.3 59.3 124.3 61.3
+via3area 123.3 59.3 124.3 61.3
 
-# Follower sinks
-place XM3s sky130_fd_pr__nfet_01v8 102 30 w 3.75 l 0.15 nf 15
-straps 102 30 15 3.75 -1.0 1.0
-place XM4s sky130_fd_pr__nfet_01v8 118 30 w 3.75 l 0.15 nf 32
-straps 118 30 32 3.75 -1.0 1.0
+# Follower sinks, sources down to the vss plane
+foreach {name x nf} {XM3s 102 15 XM4s 118 32} {
+    place $name sky130_fd_pr__nfet_01v8 $x 30 w 3.75 l 0.15 nf $nf
+    fingers $x 30 $nf 3.75
+    gateframe $x 30 $nf 3.75
+    lassign [strap3 $x 30 $nf 3.75 0 -1.0 1.6] left right
+    via3area $left 28.2 $right 29.8
+    via4area $left 28.2 $right 29.8
+    strap3 $x 30 $nf 3.75 1 1.0 1.6
+}
+
+# sink bodies down to the bias section's vss
 foreach x {106.17 126.25} {
-    mcon $x 29.0
-    via1 $x 29.0
-    rect metal2 [expr {$x - 0.6}] 28.87 [expr {$x + 0.16}] 29.13
+    mcon $x 28.0
+    via1 $x 28.0
+    rect metal2 [expr {$x - 0.13}] 14.5 [expr {$x + 0.13}] 28.13
 }
 
-# s3 and out from the followers to their sinks
-foreach {x top} {100 66.5 114 45.5 120 45.5} {
-    via2 $x 31.0
-    via2 $x 45.5
-    rect metal3 [expr {$x - 0.165}] 30.835 [expr {$x + 0.165}] $top
+# s3 and out from the followers to their sinks, s3 on past M3 to the feedback capacitor
+foreach x {100 114 120} {
+    rect metal3 [expr {$x - 0.5}] 31.8 [expr {$x + 0.5}] 44.0
 }
+rect metal3 95.0 44.0 97.2 47.0
+rect metal3 95.0 47.0 96.0 66.5
 
-# Positive feedback capacitor from s3 onto cn
-place XC2 sky130_fd_pr__cap_mim_m3_1 92 21 w 7 l 7
-rect metal3 86.0 23.0 87.8 24.0
-rect metal4 92.0 24.0 93.0 34.3
-via3 92.5 34.0
-rect metal3 92.3 33.835 100.165 34.165
+# Positive feedback capacitor from s3 onto cn, above M2b, flipped so its bottom plate faces cn
+mirror XC2 sky130_fd_pr__cap_mim_m3_1 92.0 37.5 w 7 l 7
+rect metal3 89.6 28.2 90.8 34.0
+rect metal4 95.0 36.0 100.5 38.0
+via3area 99.5 36.0 100.5 38.0
 
 # Feedback capacitor, top plates fb and bottom plates s3
 mimcolumn XCF 60 75 24.7 24.7 2
-rect metal3 72.9 65.5 100.165 66.5
+rect metal3 72.9 65.5 96.0 66.5
 
 # Feedback resistor from fb to g1
 place XRF sky130_fd_pr__res_high_po_2p85 40 40 l 1.75
@@ -152,11 +208,23 @@ rect metal3 108.335 29.9 108.665 56.7
 via12 108.5 30.0
 rect metal1 108.4 29.885 109.95 30.115
 
-# Supply rails
-rect metal2 0 57.7 130 58.3
-foreach x {46.45 79.93 104 118} {
-    rect metal2 [expr {$x - 0.13}] 45.8 [expr {$x + 0.13}] 58.0
+# Supply rails: vdd on metal4 and metal5 above the load and the followers, vss on a metal5 plane over M1 and the sinks
+foreach name {XMP XM3 XM4} {
+    lassign $supply($name) left right
+    via3area $left 49.0 $right 52.0
+    rect metal4 $left 49.0 $right 55.6
 }
+via4area 71.5 53.6 126.0 55.6
+rect metal5 71.5 53.6 126.0 61.3
+rect metal4 44.6 59.3 130.0 61.3
+via4area 44.6 59.3 130.0 61.3
+rect metal5 45.6 15.0 90.4 25.0
+rect metal5 90.0 15.0 96.5 17.0
+rect metal5 96.0 15.0 127.0 30.0
+rect metal2 91.0 14.3 95.0 16.3
+via2area 91.0 14.3 95.0 16.3
+via3area 91.0 14.3 95.0 16.3
+via4area 91.0 14.3 95.0 16.3
 
 # Bias section resistors: Rbig under g1, then Rc, Rsink and Rs4
 place XRbig sky130_fd_pr__res_high_po_0p35 44 6 l 3.31
@@ -168,8 +236,8 @@ via2 44 -3.0
 
 place XRc sky130_fd_pr__res_high_po_0p35 49.5 6 l 3.5
 via1 49.5 8.75
-rect metal2 46.8 8.62 49.66 8.88
-via2 47.0 8.75
+rect metal2 45.2 8.62 49.66 8.88
+via2 45.4 8.75
 via12 49.5 3.25
 rect metal3 49.335 -3.165 49.665 3.415
 via2 49.5 -3.0
@@ -194,11 +262,10 @@ via2 57.1 11.88
 rect metal3 56.935 -9.165 57.265 12.045
 via2 57.1 -9.0
 
-# ib from its bus to the M2 gates
-rect metal3 46.835 -4.165 47.165 32.465
-via2 47.0 -4.0
-via12 47.0 32.3
-rect metal1 46.87 32.035 47.13 32.46
+# ib from its bus to the M2 gates, clear of M1's straps
+rect metal3 45.235 -4.165 45.565 32.465
+via2 45.4 -4.0
+via12 45.4 32.3
 
 # PMOS source bias
 place XMpn sky130_fd_pr__nfet_01v8 60 6 w 3.75 l 0.15 nf 1
@@ -220,13 +287,16 @@ via1 60.79 7.2
 rect metal2 60.06 7.07 60.95 7.33
 
 place XMpd sky130_fd_pr__pfet_01v8 64.5 6 w 7 l 0.15 nf 2
-straps 64.5 6 2 7 1.0 -1.0
-via1 63.535 7.0
-rect metal2 63.0 6.87 64.98 7.13
-via2 63.2 7.0
-rect metal3 63.035 -6.165 63.365 7.165
+fingers 64.5 6 2 7
+gateframe 64.5 6 2 7
+strap3 64.5 6 2 7 0 1.5 1.6
+strap3 64.5 6 2 7 1 -1.5 1.6
+rect metal3 63.035 6.7 63.9 8.3
+rect metal3 64.335 4.7 65.78 5.3
+via12 63.2 7.5
+rect metal1 63.07 7.34 63.65 7.66
+rect metal3 63.035 -6.165 63.365 8.3
 via2 63.2 -6.0
-rect metal2 63.86 4.87 65.7 5.13
 mcon 65.55 5.0
 via1 65.55 5.0
 via2 65.55 5.0
@@ -243,11 +313,11 @@ rect metal2 66.7 30.87 67.94 31.13
 via12 66.9 17.85
 rect metal1 66.77 17.735 68.145 17.965
 
-# pbias from its bus to the PMOS source gate
-rect metal3 71.335 -6.165 71.665 43.665
-via2 71.5 -6.0
-via12 71.5 43.5
-rect metal1 71.37 43.385 72.27 43.615
+# pbias from its bus to the PMOS source gate, between the replicas and M1b
+rect metal3 69.235 -6.165 69.565 43.665
+via2 69.4 -6.0
+via12 69.4 43.5
+rect metal1 69.27 43.385 72.27 43.615
 
 # Power-down clamps, drain down to its bus, gate to pd and source up to vss or down to vdd
 proc clamp {name device x w drain gate} {
@@ -296,16 +366,17 @@ clamp XMpdp sky130_fd_pr__pfet_01v8 88 2 -8.0 -7.0
 clamp XMoffp sky130_fd_pr__pfet_01v8 91.5 2 -6.0 -8.0
 
 # sink from its bus to the M3 sink gate, sink4 bus up to the M4 sink gate
-rect metal3 96.835 -5.165 97.165 30.165
-via2 97.0 -5.0
-via12 97.0 30.0
-rect metal1 96.87 29.885 98.03 30.115
+rect metal3 98.835 -5.165 99.165 25.565
+via2 99.0 -5.0
+via12 99.0 25.4
+rect metal1 97.8 25.27 99.13 25.53
+rect metal1 97.8 25.27 98.03 27.8
 rect metal3 108.335 -9.165 108.665 29.9
 via2 108.5 -9.0
 
 # Bias buses
 rect metal2 43.5 -3.15 80.0 -2.85
-rect metal2 46.5 -4.15 80.0 -3.85
+rect metal2 45.2 -4.15 80.0 -3.85
 rect metal2 53.0 -5.15 105.0 -4.85
 rect metal2 58.5 -6.15 131.0 -5.85
 rect metal2 73.0 -7.15 90.0 -6.85
@@ -319,14 +390,7 @@ rect metal2 41.8 14.35 127.0 14.65
 via2 42.0 14.5
 via2 42.0 -10.0
 rect metal3 41.835 -10.165 42.165 14.665
-foreach {x top} {50 19.13 62 19.13 74 19.13 86 19.13 102 29.13 118 29.13} {
-    rect metal2 [expr {$x - 0.13}] 14.5 [expr {$x + 0.13}] $top
-}
-rect metal4 128.275 -1.8 128.725 58.3
-via2 128.5 58.0
-via3 128.5 58.0
-rect metal3 128.27 57.7 128.73 58.3
-rect metal2 128.2 57.7 129.0 58.3
+rect metal4 128.275 -1.8 128.725 61.3
 
 # Bias decoupling: ib and sink to vss, pbias to vdd
 mirror XCcasa sky130_fd_pr__cap_mim_m3_1 56 -27 w 22.58 l 22.58
@@ -356,11 +420,11 @@ via3 140.0 -1.5
 
 # Ports and probed nets
 pin in metal3 2.0 4.0 4.0 6.0
-pin out metal2 121.2 45.37 121.53 45.63
+pin out metal3 115.0 44.0 117.0 47.0
 pin ib metal2 46.5 -4.15 47.5 -3.85
 pin pd metal2 73.0 -7.15 74.0 -6.85
-pin vdd metal2 0 57.7 1.0 58.3
-pin vss metal2 41.8 14.35 42.8 14.65
+pin vdd metal5 78.0 59.3 84.0 61.3
+pin vss metal5 64.0 15.0 72.0 21.0
 foreach {net layer x1 y1 x2 y2} {
     d metal2 90 41.88 91 42.2
     s3 metal2 97.1 45.37 97.6 45.63
