@@ -11,6 +11,7 @@ from arofe.ngspice import Setting, run
 
 PROBES = "* probes"
 RESULT = re.compile(r"^(margin|current) (\w+) (\S+)\s*$")
+RAIL = re.compile(r"^rail (\w+) (\w+) (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -68,6 +69,38 @@ def probe_lines(group, names):
     return lines
 
 
+def rail_nodes(netlist, cell, rail):
+    """Return the device terminals on a rail of a resistance extraction, which names them RAIL__LABEL."""
+    nodes = set()
+    for line in subckt_lines(netlist, cell)[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            nodes.update(node for node in instance_nodes(words)[:-1] if net_name(node) == rail and node != rail)
+    if not nodes:
+        raise ValueError(f"no terminals of {rail} in {cell}: the rail drop needs a resistance extraction")
+    return sorted(nodes)
+
+
+def rail_lines(cell, rail, nodes, reference):
+    """Return ngspice control lines that echo each terminal's drop from the rail's pin."""
+    lines = []
+    for node in nodes:
+        lines.append(f"let drop = abs(v(xdut.x{cell}.{node}) - {reference})")
+        lines.append(f'echo "rail {cell} {rail} $&drop"')
+    return lines
+
+
+def rail_drops(log):
+    """Return the largest drop of each cell's rails, in volts, from the echoed lines."""
+    drops = {}
+    for line in log.splitlines():
+        match = RAIL.match(line.strip())
+        if match:
+            cell, rail, value = match.groups()
+            drops[(cell, rail)] = max(drops.get((cell, rail), 0.0), float(value))
+    return drops
+
+
 def summarise(log, groups):
     """Return the worst margin and the summed current of each group from the echoed lines."""
     margins = {group["label"]: [] for group in groups}
@@ -103,6 +136,8 @@ def main(argv=None):
                                      description="Saturation margins and currents of device groups.")
     parser.add_argument("deck", help="operating-point deck with a '* probes' line in its control block")
     parser.add_argument("devices", help="device groups, one a line")
+    parser.add_argument("--rails", nargs="+", metavar="CELL",
+                        help="also print the largest vdd and vss drop in these cells (a resistance extraction)")
     args = parser.parse_args(argv)
     setting = Setting()
 
@@ -114,6 +149,15 @@ def main(argv=None):
         names = find_devices(netlist, group)
         note(f"{group['label']}: {len(names)} device(s) in {group['cell']}")
         probes += probe_lines(group, names)
+
+    # add the rail terminals of the cells asked for
+    rails = []
+    for cell in args.rails or []:
+        for rail, reference in (("vdd", "v(vdd)"), ("vss", "0")):
+            nodes = rail_nodes(netlist, cell, rail)
+            note(f"{cell} {rail}: {len(nodes)} terminals")
+            probes += rail_lines(cell, rail, nodes, reference)
+            rails.append((cell, rail))
 
     # run the deck with the probes in place
     body = (setting.root / args.deck).read_text()
@@ -135,6 +179,13 @@ def main(argv=None):
         print_figure("sat_margin_v", value)
     for name, value in deck_figures(log):
         print_figure(name, value)
+    drops = rail_drops(log)
+    missing = [f"{cell} {rail}" for cell, rail in rails if (cell, rail) not in drops]
+    if missing:
+        raise ValueError(f"no rail drop for {', '.join(missing)}")
+    for cell, rail in rails:
+        note(f"{cell} {rail} drop {drops[(cell, rail)] * 1e3:.2f} mV")
+        print_figure("rail_drop_mv", drops[(cell, rail)] * 1e3)
 
 
 if __name__ == "__main__":

@@ -17,19 +17,21 @@ XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
 * lvt cascode holds ib near 1.3 V, where the bias outputs at 1.71 V stay saturated
 XM2 d ib cn vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
-* RL 86 ohm carries 7 mA, 0.6 V drop
-XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
-XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
-XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
-XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.76
+* RL 88 ohm carries 7 mA, 0.6 V drop
+XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
 * PMOS source beside RL, 0.9 mA at 10 times the bias diode
 XMP d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
 
 * feedback follower, body tied to source in deep n-well
 * lvt lifts s3 by 0.1 V, so the sink keeps 0.3 V of margin at 1.71 V
 XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-* 15 replica fingers, 1.5 mA
-XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=56.25 l=0.15 nf=15 ad=16.31 as=16.31 pd=121.2 ps=121.2
+* 20 replica fingers, 2.0 mA
+* The follower's own second-order product falls as its current rises, so it runs 0.5 mA above
+* what its IIP3 needs to hold the IIP2 at the s2d input.
+XM3s s3 sink vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=20 ad=21.75 as=21.75 pd=161.6 ps=161.6
 
 * shunt feedback, RF through a MIM so that no DC reaches M1
 * two 24.7 um units give the capacitance of one 35 um plate

@@ -96,7 +96,7 @@ rect metal3 68.055 19.735 68.385 29.565
 
 # Load resistors, vdd on a metal2 plate above and d from M2a straight below
 foreach {name x} {XRLa 48 XRLb 52.5 XRLc 57 XRLd 61.5} {
-    place $name sky130_fd_pr__res_high_po_2p85 $x 44 l 1.76
+    place $name sky130_fd_pr__res_high_po_2p85 $x 44 l 1.82
     via1area [expr {$x - 1.2}] 45.05 [expr {$x + 1.2}] 46.7
     via1area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.95
     via2area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.3
@@ -156,7 +156,7 @@ via2area 123.3 59.3 124.3 61.3
 via3area 123.3 59.3 124.3 61.3
 
 # Follower sinks, sources down to the vss plane
-foreach {name x nf} {XM3s 102 15 XM4s 118 32} {
+foreach {name x nf} {XM3s 102 20 XM4s 118 32} {
     place $name sky130_fd_pr__nfet_01v8 $x 30 w 3.75 l 0.15 nf $nf
     fingers $x 30 $nf 3.75
     gateframe $x 30 $nf 3.75
@@ -167,7 +167,7 @@ foreach {name x nf} {XM3s 102 15 XM4s 118 32} {
 }
 
 # sink bodies down to the bias section's vss
-foreach x {106.17 126.25} {
+foreach x {107.37 126.25} {
     mcon $x 28.0
     via1 $x 28.0
     rect metal2 [expr {$x - 0.13}] 14.5 [expr {$x + 0.13}] 28.13

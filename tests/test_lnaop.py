@@ -2,7 +2,8 @@
 
 import pytest
 
-from arofe.lnaop import deck_figures, find_devices, probe_lines, read_groups, summarise
+from arofe.lnaop import (deck_figures, find_devices, probe_lines, rail_drops, rail_lines, rail_nodes,
+                         read_groups, summarise)
 
 GROUPS = read_groups("""# label cell model gate channel
 m1   lna sky130_fd_pr__nfet_01v8 g1   cn vss current
@@ -95,3 +96,33 @@ def test_deck_figures_pass_every_named_number_in_order():
 def test_deck_figures_refuse_a_garbled_number():
     with pytest.raises(ValueError):
         deck_figures("rl_drop_v = 0.6.2\n")
+
+
+def test_rail_terminals_of_a_resistance_extraction():
+    assert rail_nodes(RESISTIVE, "lna", "vss") == ["vss__label9xt4", "vss__label9xt5", "vss__label9xt6",
+                                                   "vss__label9xt7"]
+    assert rail_nodes(RESISTIVE, "lna", "vdd") == ["vdd__label8xt0", "vdd__label8xt1"]
+
+
+def test_rail_terminals_refuse_a_netlist_without_resistance():
+    with pytest.raises(ValueError, match="resistance extraction"):
+        rail_nodes(SCHEMATIC, "lna", "vss")
+
+
+def test_rail_lines_measure_from_the_pin():
+    assert rail_lines("lna", "vdd", ["vdd__label8xt0"], "v(vdd)") == [
+        "let drop = abs(v(xdut.xlna.vdd__label8xt0) - v(vdd))",
+        'echo "rail lna vdd $&drop"',
+    ]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rail_drops_keep_the_largest_in_either_order(order):
+    lines = ["rail lna vss 1.0e-3", "rail lna vss 4.0e-3", "rail s2d vdd 2.0e-3"][::order]
+    drops = rail_drops("\n".join(lines))
+    assert drops == {("lna", "vss"): pytest.approx(4.0e-3), ("s2d", "vdd"): pytest.approx(2.0e-3)}
+
+
+def test_rail_drops_refuse_a_garbled_value():
+    with pytest.raises(ValueError):
+        rail_drops("rail lna vss 1.0e-3x")
