@@ -22,9 +22,13 @@ from arofe.sweep import CORNERS, EXTRACTED, SUBCIRCUIT, STEP_MAX_DB, STEP_MIN_DB
 
 CONFIG = "signoff/arofe.toml"
 SIGNOFF_RUN = "build/signoff/arofe"
+RC_CONFIG = "signoff/arofe_rc.toml"
+RC_SIGNOFF_RUN = "build/signoff/arofe_rc"
 SWEEP_RUNS = "build/sweep/spec/sweep"
 CURVE_RUNS = "build/datasheet/tt"
-CURVE_BENCHES = ["sparam", "noise", "wake"]
+RC_CURVE_RUNS = "build/datasheet/rc"
+CURVE_BENCHES = ["sparam", "wake"]
+RC_CURVE_BENCHES = ["sparam", "noise"]
 COMMAND = "make datasheet"
 NOT_MEASURED = "not measured in this run"
 SIGNOFF_HINT = "; run `make signoff` first"
@@ -243,7 +247,7 @@ def summarise(row, entries):
     return summary
 
 
-def summaries(rows, run_data):
+def summaries(rows, run_data, config=CONFIG):
     found = []
     for row in rows:
         entries = run_data.values.get(row.name, [])
@@ -253,14 +257,14 @@ def summaries(rows, run_data):
         found.append(summary)
     unknown = sorted(set(run_data.values) - {row.name for row in rows})
     if unknown:
-        raise ValueError(f"values.csv holds rows that {CONFIG} does not: {', '.join(unknown)}")
+        raise ValueError(f"values.csv holds rows that {config} does not: {', '.join(unknown)}")
     return found
 
 
 # Curve benches at tt
 
-def run_curves(out, jobs):
-    command = ["signoff", "sim", CONFIG, *CURVE_BENCHES, "--corner", "tt", "--samples", "0",
+def run_curves(out, jobs, config=CONFIG, benches=CURVE_BENCHES):
+    command = ["signoff", "sim", config, *benches, "--corner", "tt", "--samples", "0",
                "-j", str(jobs), "--out", str(out)]
     progress("running " + " ".join(command))
     done = subprocess.run(command)
@@ -295,12 +299,12 @@ def check_sweep_against(table, sweep, tolerance=0.02):
                              f"at {mhz[worst]:g} MHz; rerun make sweep-gain")
 
 
-def check_signoff_against(table, run_data, tolerance=0.02):
+def check_signoff_against(table, run_data, tolerance=0.02, row="gain"):
     """Refuse a sign-off run whose tt gain differs from the sparam bench run now."""
     _, bench = curve(table, "gain_db")
 
     # values.csv keeps the bench's print order, which is rising frequency
-    signed = [value for value, where, _ in run_data.values.get("gain", []) if where == "tt"]
+    signed = [value for value, where, _ in run_data.values.get(row, []) if where == "tt"]
     if len(signed) != len(bench) or np.max(np.abs(bench - np.array(signed))) > tolerance:
         raise ValueError("the tt gain of the sign-off run differs from the sparam bench run now, "
                          "so the design has changed since that run; rerun the sign-off first")
@@ -326,7 +330,10 @@ def save(figure, path):
     progress(f"wrote {path} ({size // 1000} kB)")
 
 
-def plot_gain_s11(path, corner):
+def plot_gain_s11(path, corner, resistive=None):
+    """Plot every code's gain and S11 from the sweep, and code 0 with wire resistance when given.
+
+    resistive is (MHz, gain, S11) of the sparam bench on the resistance extractions."""
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6), dpi=90, sharex=True)
     colours = plt.get_cmap("tab10")(np.arange(len(corner.gain)))
@@ -334,6 +341,10 @@ def plot_gain_s11(path, corner):
         top.plot(corner.freq / 1e6, gain, color=colours[code], linewidth=1.4, label=f"code {code}",
                  linestyle="--" if code >= 4 else "-")
         bottom.plot(corner.freq / 1e6, s11, color=colours[code], linewidth=1.4, linestyle="--" if code >= 4 else "-")
+    if resistive is not None:
+        mhz, gain, s11 = resistive
+        top.plot(mhz, gain, color="black", marker="o", markersize=3, linewidth=1.4, label="code 0, R extracted")
+        bottom.plot(mhz, s11, color="black", marker="o", markersize=3, linewidth=1.4)
     bottom.axhline(-7, color="black", linestyle=":", linewidth=1.0)
     top.set_ylabel("Gain (dB)")
     bottom.set_ylabel("S11 (dB)")
@@ -355,7 +366,7 @@ def plot_noise(path, mhz, nf):
     axes.set_ylabel("Noise figure (dB)")
     axes.set_xlim(950, 2150)
     axes.set_ylim(0, 8)
-    axes.set_title("Noise figure at code 0, tt, 290 K source", fontsize=10)
+    axes.set_title("Noise figure at code 0, tt, 290 K source, wire resistance extracted", fontsize=10)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     save(figure, path)
 
@@ -518,8 +529,12 @@ def failed_items(report):
     return names
 
 
-def write_characteristics(path, found, corners, run_data, sweep_date, today, settle):
+def write_characteristics(path, found, corners, run_data, sweep_date, today, settle, resistive, rc_data):
     signed = f"sign-off {run_data.date}"
+    rc_signed = f"sign-off {rc_data.date}"
+    rc_verdict = f"That run ended with the verdict {rc_data.verdict}"
+    rc_failed = failed_items(rc_data.report)
+    rc_verdict += f", from these failed items: {', '.join(rc_failed)}." if rc_failed else "."
     failed = failed_items(run_data.report)
     verdict = f"That sign-off run ended with the verdict {run_data.verdict}"
     verdict += f", from these failed items: {', '.join(failed)}." if failed else "."
@@ -540,6 +555,16 @@ def write_characteristics(path, found, corners, run_data, sweep_date, today, set
         "and estimated wire loads, as the sign-off says, logic for the sequencer, and model for the",
         "Python model. A stretch row gates nothing.",
         "",
+        "With wire resistance",
+        "~~~~~~~~~~~~~~~~~~~~",
+        "",
+        f"These rows come from the run in ``{RC_SIGNOFF_RUN}`` of {rc_data.date} (``signoff run {RC_CONFIG}``),",
+        "which simulates gain, noise figure, S11, the steps and the operating point on the five blocks'",
+        f"extractions with wire resistance, every finger a device. {rc_verdict} Gain, noise figure and S11",
+        "are quoted from here. The transients and the mismatch runs below use the capacitance-only",
+        "extractions, because they do not finish in CI with resistance.",
+        "",
+        *row_table(resistive, rc_signed),
         "Specification",
         "~~~~~~~~~~~~~",
         "",
@@ -568,8 +593,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m arofe.datasheet",
                                      description="Write the datasheet's characteristics and curves.")
     parser.add_argument("--signoff", default=SIGNOFF_RUN, help="folder of the last whole sign-off run")
+    parser.add_argument("--rc-signoff", default=RC_SIGNOFF_RUN,
+                        help="folder of the last sign-off run on the resistance extractions")
     parser.add_argument("--sweep", default=SWEEP_RUNS, help="folder of the band sweep's corner runs")
     parser.add_argument("--out", default=CURVE_RUNS, help="folder for the curve benches at tt")
+    parser.add_argument("--rc-out", default=RC_CURVE_RUNS,
+                        help="folder for the curve benches at tt on the resistance extractions")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--reuse", action="store_true", help="read the curve runs already in --out")
@@ -583,6 +612,9 @@ def main(argv=None):
     found = summaries(rows, run_data)
     progress(f"{sum(summary.measured for summary in found)} of {len(found)} rows measured in the sign-off run "
              f"of {run_data.date}")
+    progress(f"reading {args.rc_signoff}")
+    rc_data = read_signoff(args.rc_signoff)
+    resistive = summaries(load_rows(RC_CONFIG), rc_data, RC_CONFIG)
     try:
         corners = read_runs(args.sweep, CORNERS)
     except (OSError, raw.RawError) as error:
@@ -592,11 +624,16 @@ def main(argv=None):
     # rerun the curve benches at tt
     if not args.reuse:
         run_curves(args.out, args.jobs)
+        run_curves(args.rc_out, args.jobs, RC_CONFIG, RC_CURVE_BENCHES)
     sparam = bench_log(args.out, "sparam")
     check_sweep_against(sparam, corners[0])
     check_signoff_against(sparam, run_data)
-    progress("the sweep and the sign-off run agree with the sparam bench at tt")
-    mhz, nf = curve(bench_log(args.out, "noise"), "nf_db")
+    rc_sparam = bench_log(args.rc_out, "sparam")
+    check_signoff_against(rc_sparam, rc_data, row="rc_gain")
+    progress("the sweep and both sign-off runs agree with the sparam benches at tt")
+    rc_mhz, rc_gain = curve(rc_sparam, "gain_db")
+    _, rc_s11 = curve(rc_sparam, "s11_db")
+    mhz, nf = curve(bench_log(args.rc_out, "noise"), "nf_db")
     wake_folder = Path(args.out) / "spec" / "wake" / "tt"
     time, signals = read_wake(wake_folder / "wake.raw")
     printed = SETTLE_FIGURE.findall(read_text(wake_folder / "post.log"))
@@ -605,14 +642,14 @@ def main(argv=None):
     settings = wake_settings(CONFIG)
 
     # write the curves and the table
-    plot_gain_s11(doc / "datasheet_gain_s11.png", corners[0])
+    plot_gain_s11(doc / "datasheet_gain_s11.png", corners[0], (rc_mhz, rc_gain, rc_s11))
     plot_noise(doc / "datasheet_nf.png", mhz, nf)
     plot_steps(doc / "datasheet_steps.png", corners[0])
     settle = plot_wake(doc / "datasheet_wake.png", time, signals, settings, float(printed[0]))
     write_characteristics(doc / "datasheet_characteristics.rst", found, corners, run_data, sweep_date,
-                          date.today().isoformat(), settle)
-    missed = [summary.row.name for summary in found if summary.status == "missed"]
-    open_rows = [summary.row.name for summary in found if not summary.measured]
+                          date.today().isoformat(), settle, resistive, rc_data)
+    missed = [summary.row.name for summary in found + resistive if summary.status == "missed"]
+    open_rows = [summary.row.name for summary in found + resistive if not summary.measured]
     if missed:
         progress(f"missed rows: {', '.join(missed)}")
     if open_rows:

@@ -207,6 +207,14 @@ def test_signoff_agrees_with_sparam(signoff_run):
         check_signoff_against(sparam_log([15.30, 14.93, 15.1], [-9, -8, -8], mhz=(950, 1550, 2150)), run_data)
 
 
+def test_signoff_check_reads_the_row_named(signoff_run):
+    run_data = read_signoff(signoff_run)
+
+    # nf holds no tt gain, so it cannot agree with any sparam run
+    with pytest.raises(ValueError, match="design has changed"):
+        check_signoff_against(sparam_log([15.30, 14.93], [-9, -8], mhz=(950, 2150)), run_data, row="nf")
+
+
 def test_wake_settings(tmp_path):
     settings = wake_settings("signoff/arofe.toml", ROOT)
     print(settings)
@@ -220,9 +228,11 @@ def test_wake_settings(tmp_path):
         wake_settings("short.toml", tmp_path)
 
 
-def test_gain_plot_is_small_and_marked(tmp_path):
+@pytest.mark.parametrize("resistive", [None, (np.array([950.0, 2150.0]), np.array([14.0, 13.0]),
+                                                np.array([-9.0, -8.0]))])
+def test_gain_plot_is_small_and_marked(tmp_path, resistive):
     path = tmp_path / "gain.png"
-    plot_gain_s11(path, sweep_corner())
+    plot_gain_s11(path, sweep_corner(), resistive)
     data = path.read_bytes()
     print(f"{len(data)} bytes")
     assert data.startswith(b"\x89PNG") and len(data) < 100_000
