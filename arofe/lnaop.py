@@ -70,11 +70,14 @@ def probe_lines(group, names):
 
 
 def rail_nodes(netlist, cell, rail):
-    """Return the device terminals on a rail of a resistance extraction, which names them RAIL__LABEL."""
+    """Return the transistor terminals on a rail of a resistance extraction, which names them RAIL__LABEL.
+
+    Resistor terminals are left out, because the kit's resistor model holds the head resistance that
+    the extraction puts between the head's metal and the terminal again."""
     nodes = set()
     for line in subckt_lines(netlist, cell)[1:-1]:
         words = line.split()
-        if words and words[0].lower().startswith("x"):
+        if words and words[0].lower().startswith("x") and "fet" in instance_nodes(words)[-1].lower():
             nodes.update(node for node in instance_nodes(words)[:-1] if net_name(node) == rail and node != rail)
     if not nodes:
         raise ValueError(f"no terminals of {rail} in {cell}: the rail drop needs a resistance extraction")

@@ -27,7 +27,8 @@ XMP d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 p
 
 * feedback follower, body tied to source in deep n-well
 * lvt lifts s3 by 0.1 V, so the sink keeps 0.3 V of margin at 1.71 V
-XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* The gates are contacted at both ends, which widens each source and drain strip to 0.35 um.
+XM3 vdd d s3 s3 sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=70 as=70 pd=414 ps=414
 * 20 replica fingers, 2.0 mA
 * The follower's own second-order product falls as its current rises, so it runs 0.5 mA above
 * what its IIP3 needs to hold the IIP2 at the s2d input.
@@ -47,7 +48,7 @@ XRF fb g1 vss sky130_fd_pr__res_high_po w=2.85 l=1.75
 XC2 s3 cn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output follower, body tied to source in deep n-well
-XM4 vdd d out out sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+XM4 vdd d out out sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=70 as=70 pd=414 ps=414
 * 32 replica fingers, 3.2 mA
 XM4s out sink4 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=34.8 as=34.8 pd=258.56 ps=258.56
 

@@ -69,12 +69,13 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Source and drain strip k of a device centred on x
-proc strip {x nf k} {
+# Source and drain strip k of a device centred on x; pitch is the kit's
+# 0.48 um, or 0.54 um for a device drawn with gate contacts at both ends
+proc strip {x nf k {pitch 0.48}} {
     if {$nf == 1} {
         return [expr {$x + ($k - 0.5) * 0.44}]
     }
-    return [expr {$x + ($k - $nf / 2.0) * 0.48}]
+    return [expr {$x + ($k - $nf / 2.0) * $pitch}]
 }
 
 # Strap a placed MOS device: the even strips join on metal2 at y + even,
@@ -158,11 +159,11 @@ proc via12 {x y} {
 # Source and drain strips of a placed MOS device: each strip is covered over
 # the whole finger width by a via1 column and a 0.28 um metal2 strip, so that
 # no finger reaches its strap through a single cut
-proc fingers {x y nf wf} {
+proc fingers {x y nf wf {pitch 0.48}} {
     set low [expr {$y - $wf / 2.0}]
     set high [expr {$y + $wf / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set s [strip $x $nf $k]
+        set s [strip $x $nf $k $pitch]
         rect metal1 [expr {$s - 0.13}] $low [expr {$s + 0.13}] $high
         rect metal2 [expr {$s - 0.14}] $low [expr {$s + 0.14}] $high
         rect via1 [expr {$s - 0.13}] [expr {$low + 0.03}] [expr {$s + 0.13}] [expr {$high - 0.03}]
@@ -172,13 +173,13 @@ proc fingers {x y nf wf} {
 # Metal3 strap across a device's strips of one parity (0 for the even
 # strips, 1 for the odd), centred at y + offset and height tall, with a via2
 # column on each of its strips; returns the strap's x extent
-proc strap3 {x y nf wf parity offset height} {
+proc strap3 {x y nf wf parity offset height {pitch 0.48}} {
     set centre [expr {$y + $offset}]
     set half [expr {$height / 2.0}]
-    set first [strip $x $nf $parity]
-    set last [strip $x $nf [expr {$nf - ($nf - $parity) % 2}]]
+    set first [strip $x $nf $parity $pitch]
+    set last [strip $x $nf [expr {$nf - ($nf - $parity) % 2}] $pitch]
     for {set k $parity} {$k <= $nf} {incr k 2} {
-        set s [strip $x $nf $k]
+        set s [strip $x $nf $k $pitch]
         rect via2 [expr {$s - 0.14}] [expr {$centre - $half + 0.025}] [expr {$s + 0.14}] [expr {$centre + $half - 0.025}]
     }
     rect metal3 [expr {$first - 0.165}] [expr {$centre - $half}] [expr {$last + 0.165}] [expr {$centre + $half}]
@@ -186,13 +187,13 @@ proc strap3 {x y nf wf parity offset height} {
 }
 
 # Metal1 frame joining every gate pad of a placed device, its left side at the first strip less 0.6
-proc gateframe {x y nf wf} {
-    set first [strip $x $nf 0]
-    set last [strip $x $nf $nf]
+proc gateframe {x y nf wf {pitch 0.48}} {
+    set first [strip $x $nf 0 $pitch]
+    set last [strip $x $nf $nf $pitch]
     set top [expr {$y + $wf / 2.0 + 0.16}]
     set bottom [expr {$y - $wf / 2.0 - 0.16}]
     set left [expr {$first - 0.6}]
-    set right [expr {$last - 0.24 + 0.145}]
+    set right [expr {$last - $pitch / 2.0 + 0.145}]
     if {$nf == 1} {
         set right [expr {$x + 0.145}]
     }

@@ -125,26 +125,28 @@ foreach x {75.5 85} {
 rect metal3 75.0 42.4 76.0 44.0
 
 # Followers in their own p-wells inside one deep n-well
-# Their even strips are the sources, the odd strips the drains on vdd.
-foreach {name x} {XM3 102 XM4 116} {
-    place $name sky130_fd_pr__nfet_01v8_lvt $x 48 w 10 l 0.15 nf 20
-    fingers $x 48 20 10
-    gateframe $x 48 20 10
-    strap3 $x 48 20 10 0 -2.5 3.0
-    set supply($name) [strap3 $x 48 20 10 1 2.5 3.0]
+# Their even strips are the sources, the odd strips the drains on vdd. Each
+# gate is contacted at both ends, at a wider pitch, because the 10 um fingers'
+# poly on d was a tenth of the chain's noise.
+foreach {name x} {XM3 101.4 XM4 116.6} {
+    place $name sky130_fd_pr__nfet_01v8_lvt $x 48 w 10 l 0.15 nf 20 min_allc 0 gate_to_diffcont 0.175
+    fingers $x 48 20 10 0.54
+    gateframe $x 48 20 10 0.54
+    strap3 $x 48 20 10 0 -2.5 3.0 0.54
+    set supply($name) [strap3 $x 48 20 10 1 2.5 3.0 0.54]
 }
 isowell 94 39.6 124.5 56.4
 rect nwell 108.1 40.6 109.9 55.4
 
 # bodies onto the sources
-foreach x {107.37 121.37} {
+foreach x {107.37 122.57} {
     mcon $x 45.5
     via1 $x 45.5
     rect metal2 [expr {$x - 0.6}] 45.37 [expr {$x + 0.16}] 45.63
 }
 
 # gates from d
-foreach x {96.715 110.715} {
+foreach x {95.515 110.715} {
     via1 $x 43.0
     rect metal2 [expr {$x - 0.16}] 41.88 [expr {$x + 0.16}] 43.13
 }
@@ -177,8 +179,8 @@ foreach x {107.37 126.25} {
 foreach x {100 114 120} {
     rect metal3 [expr {$x - 0.5}] 31.8 [expr {$x + 0.5}] 44.0
 }
-rect metal3 95.0 44.0 97.2 47.0
-rect metal3 95.0 47.0 96.0 66.5
+rect metal3 94.9 44.0 97.2 47.0
+rect metal3 94.9 47.0 95.7 66.5
 
 # Positive feedback capacitor from s3 onto cn, above M2b, flipped so its bottom plate faces cn
 mirror XC2 sky130_fd_pr__cap_mim_m3_1 92.0 37.5 w 7 l 7
@@ -188,7 +190,7 @@ via3area 99.5 36.0 100.5 38.0
 
 # Feedback capacitor, top plates fb and bottom plates s3
 mimcolumn XCF 60 75 24.7 24.7 2
-rect metal3 72.9 65.5 96.0 66.5
+rect metal3 72.9 65.5 95.7 66.5
 
 # Feedback resistor from fb to g1
 place XRF sky130_fd_pr__res_high_po_2p85 40 40 l 1.75
@@ -427,7 +429,7 @@ pin vdd metal5 78.0 59.3 84.0 61.3
 pin vss metal5 64.0 15.0 72.0 21.0
 foreach {net layer x1 y1 x2 y2} {
     d metal2 90 41.88 91 42.2
-    s3 metal2 97.1 45.37 97.6 45.63
+    s3 metal2 95.9 45.37 96.1 45.63
     g1 metal4 30 30.4 31 31.0
     cn metal3 85.835 25 86.165 26
     sink metal2 100 -5.15 101 -4.85

@@ -52,6 +52,7 @@ RESISTIVE = """.subckt lna in out ib pd vdd vss
 X0 cn__label3xt0 g1__label1xt2 vss__label9xt4 vss__label9xt5 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15
 X1 cn__label3xt1 rtop__label2xt0 vss__label9xt6 vss__label9xt7 sky130_fd_pr__nfet_01v8 w=3.75 l=0.15
 X2 vdd__label8xt0 pb__label4xt0 d__label0xt3 vdd__label8xt1 sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X3 vdd__label8xt2 d__label0xt4 vss__label9xt8 sky130_fd_pr__res_high_po_2p85 l=1.82
 Rw0 vss vss__label9xt4 0.1
 .ends lna
 """
@@ -99,6 +100,7 @@ def test_deck_figures_refuse_a_garbled_number():
 
 
 def test_rail_terminals_of_a_resistance_extraction():
+    # the resistor's terminals are past its own head, which its model counts again
     assert rail_nodes(RESISTIVE, "lna", "vss") == ["vss__label9xt4", "vss__label9xt5", "vss__label9xt6",
                                                    "vss__label9xt7"]
     assert rail_nodes(RESISTIVE, "lna", "vdd") == ["vdd__label8xt0", "vdd__label8xt1"]
