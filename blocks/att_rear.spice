@@ -37,7 +37,10 @@ XRg9 g9 gate9 vss sky130_fd_pr__res_high_po w=0.35 l=20.78
 XRgload thrub gateload vss sky130_fd_pr__res_high_po w=0.35 l=20.78
 
 * through path, 13 ohm at ss_hot against the 15 ohm row
-XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=22.04 pd=156.64 ps=156.64
+* Nine fingers, because at eight Magic's resistance extraction ties each outer strip's
+* terminal through a single contact (about 87 ohm). Some finger widths do the same at any
+* count (8.8, 9.0, 9.6 and 13 um among them), so every switch here uses a width that does not.
+XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76.05 l=0.15 nf=9 ad=22.05 as=22.05 pd=157.32 ps=157.32
 
 * sections against the through path into the s2d input
 * Each MIM across a section resistor matches its time constant to the output node with Cload
@@ -46,7 +49,9 @@ XMthru a gatethru out vss sky130_fd_pr__nfet_01v8 w=76 l=0.15 nf=8 ad=22.04 as=2
 * more than the poly does. Poly, MIMs and switch widths were fitted together against the s2d
 * input at all five corners, because each switch's spread partly cancels the LNA's output
 * resistance. They were refitted on the extracted layout, where the fringe between the plates
-* adds about 4% to every MIM and the bottom plates load the section nodes.
+* adds about 4% to every MIM and the bottom plates load the section nodes. With wire resistance
+* extracted, each switch's diffusion contacts add 150/W ohm (W in um) on each side, which
+* lowers the 2 to 3 step, so XC9 was trimmed from 16.24 to 16.06 um.
 * 3 dB, 108 ohm poly, 3.4 pF
 XMs3 a gate3 m3 vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=5 ad=16.24 as=16.24 pd=114.9 ps=114.9
 XR3a m3 out vss sky130_fd_pr__res_high_po w=5.73 l=2.60
@@ -58,7 +63,7 @@ XC3b out m3 sky130_fd_pr__cap_mim_m3_1 w=28.96 l=28.96
 XMs6 a gate6 m6 vss sky130_fd_pr__nfet_01v8 w=37 l=0.15 nf=4 ad=10.73 as=10.73 pd=76.32 ps=76.32
 XR6 m6 out vss sky130_fd_pr__res_high_po w=5.73 l=3.09
 XC6 out m6 sky130_fd_pr__cap_mim_m3_1 w=23.44 l=23.44
-* 9 dB, 426 ohm poly, 0.53 pF
+* 9 dB, 426 ohm poly, 0.52 pF
 * The 3 to 4 step is the input step less this section, and the section is sized to centre it
 * together with the 2 to 3 step at every corner. Each 0.5 um of MIM side moves the two steps
 * by about 0.28 dB in opposite directions.
@@ -66,15 +71,15 @@ XMs9 a gate9 m9 vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=3 ad=10.44 as=10.44 p
 * two series units, so that every unit in the row is about 3 um long
 XR9a m9 n9 vss sky130_fd_pr__res_high_po w=5.73 l=2.56
 XR9b n9 out vss sky130_fd_pr__res_high_po w=5.73 l=2.56
-XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.24 l=16.24
+XC9 out m9 sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 
 * section load
 * Cload, 0.57 pF of MIM, is switched in whenever the through path is off. The s2d input adds
 * 0.36 to 0.53 pF over corners and band, which no MIM tracks, so Cload is kept the larger part
 * of the section load. In the through state only the off switch's junction loads it.
 XCload out x sky130_fd_pr__cap_mim_m3_1 w=16.90 l=16.90
-* five fingers of 13 um, since six would leave the finger off the 5 nm grid
-XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=5 ad=18.85 as=18.85 pd=132.9 ps=132.9
+* ten fingers of 6.5 um, since 13 um fingers meet the single-contact outer terminal
+XMload x gateload vss vss sky130_fd_pr__nfet_01v8 w=65 l=0.15 nf=10 ad=18.85 as=18.85 pd=135.8 ps=135.8
 * 11 kohm holds x at ground in the through state
 XRload x vss vss sky130_fd_pr__res_high_po w=0.35 l=10.02
 .ends att_rear

@@ -34,6 +34,8 @@ proc inverter {name x y} {
 }
 
 # Resistor unit of the pi row, 5.73 um wide, i from the left
+# Each head is covered by via1 and via2 arrays, so that the head meets the metal3 plates
+# above it through its whole contact area.
 proc unit {name i l} {
     set x [expr {$i * 7.5}]
     place $name sky130_fd_pr__res_high_po_5p73 $x 0 l $l
@@ -44,11 +46,41 @@ proc unit {name i l} {
         mcon $x [expr {-$l / 2.0 - 2.645}]
         return
     }
-    foreach side {2.69 -2.69} {
-        foreach dx {-1.5 0 1.5} {
-            via1 [expr {$x + $dx}] $side
-        }
+    set near [expr {$l / 2.0 + 0.015}]
+    set far [expr {$l / 2.0 + 1.98}]
+    foreach {y1 y2} [list $near $far [expr {-$far}] [expr {-$near}]] {
+        via1area [expr {$x - 2.8}] $y1 [expr {$x + 2.8}] $y2
+        via2area [expr {$x - 2.8}] $y1 [expr {$x + 2.8}] $y2
     }
+}
+
+# Switch with full-width strips, the upper half of its strips of one parity strapped on
+# metal3 and the lower half of the other; returns the upper and lower strap extents
+# The straps stop 0.05 um inside the strip ends for via2's end enclosure, and 0.4 um apart
+# because both are wide metal3.
+proc place_switch {name x y nf wf upper} {
+    place $name sky130_fd_pr__nfet_01v8 $x $y w $wf l 0.15 nf $nf
+    fingers $x $y $nf $wf
+    gateframe $x $y $nf $wf
+    set offset [expr {$wf / 4.0 + 0.075}]
+    set height [expr {$wf / 2.0 - 0.25}]
+    set high [strap3 $x $y $nf $wf $upper $offset $height]
+    set low [strap3 $x $y $nf $wf [expr {1 - $upper}] [expr {-$offset}] $height]
+    return [list $high $low]
+}
+
+# Guard ring side of a switch onto metal3, at the ring's bottom (side -1) or top (side 1)
+# The row stops short of the left strip so that the gate frame can leave past it.
+proc bodytie {x y nf wf side} {
+    set ring [expr {$y + $side * ($wf / 2.0 + 0.785)}]
+    set left [expr {[strip $x $nf 0] - 0.1}]
+    set right [expr {[strip $x $nf $nf] + 0.5}]
+    rect mcon $left [expr {$ring - 0.085}] $right [expr {$ring + 0.085}]
+    rect metal1 [expr {$left - 0.06}] [expr {$ring - 0.16}] [expr {$right + 0.06}] [expr {$ring + 0.16}]
+    rect via1 [expr {$left + 0.05}] [expr {$ring - 0.13}] [expr {$right - 0.05}] [expr {$ring + 0.13}]
+    rect metal2 [expr {$left - 0.06}] [expr {$ring - 0.14}] [expr {$right + 0.06}] [expr {$ring + 0.14}]
+    rect via2 [expr {$left + 0.05}] [expr {$ring - 0.14}] [expr {$right - 0.05}] [expr {$ring + 0.14}]
+    rect metal3 [expr {$left - 0.06}] [expr {$ring - 0.165}] [expr {$right + 0.06}] [expr {$ring + 0.165}]
 }
 
 # Pi section resistors in one row, one orientation, dummies at both ends
@@ -61,78 +93,74 @@ unit XRsh2a 5 3.04
 unit XRsh2b 6 3.04
 unit XRdum1 7 3.04
 
-# buses: in and out above, sh1, ser and sh2 below
-rect metal2 -5.2 2.49 19.2 2.89
-rect metal2 20.4 2.49 47.6 2.89
-rect metal2 4.9 -2.89 17.6 -2.49
-rect metal2 20.4 -2.89 32.6 -2.49
-rect metal2 35.4 -2.89 47.6 -2.49
+# Through switch above the row, in on its even strips (lower strap) and out on its odd strips
+place_switch XMthru 18.75 11 9 8.45 1
 
-# Section switches below the row
-place XMsh1 sky130_fd_pr__nfet_01v8 11.25 -16 w 11 l 0.15 nf 4
-straps 11.25 -16 4 11 2.5 -2.5
-place XMser sky130_fd_pr__nfet_01v8 26.25 -16 w 12 l 0.15 nf 2
-straps 26.25 -16 2 12 2.5 -2.5
-place XMsh2 sky130_fd_pr__nfet_01v8 41.25 -16 w 14 l 0.15 nf 4
-straps 41.25 -16 4 14 2.5 -2.5
-
-# section nodes up to their buses
-foreach x {11.25 26.25 41.25} {
-    via2 $x -13.5
-    via2 $x -2.69
-    rect metal3 [expr {$x - 0.165}] -13.665 [expr {$x + 0.165}] -2.525
+# Section switches below the row, tops aligned, section nodes on the even strips (upper strap)
+set switches {XMsh1 11.25 5 9.2 XMser 26.25 3 8 XMsh2 41.25 5 11.2}
+foreach {name x nf wf} $switches {
+    set y [expr {-6.0 - $wf / 2.0 - 0.995}]
+    set level($name) $y
+    set half($name) [expr {$wf / 2.0}]
+    lassign [place_switch $name $x $y $nf $wf 0] node($name) source($name)
 }
 
-# series switch to the in bus
-rect metal2 18.6 -18.63 25.93 -18.37
-via2 18.8 -18.5
-via2 18.8 2.69
-rect metal3 18.635 -18.665 18.965 2.855
+# Plates of metal3 and metal4 joined by via3 arrays carry the RF paths. Plates of different
+# nets stand 0.4 um apart, the spacing of wide metal3 and metal4.
 
-# shunt switch sources and every switch's guard ring to vss
-foreach x {11.25 41.25} {
-    rect metal2 [expr {$x - 0.13}] -28.3 [expr {$x + 0.13}] -18.37
-}
-foreach {x wf} {11.25 11 26.25 12 41.25 14} {
-    set ring [expr {-16 - $wf / 2.0 - 0.785}]
-    mcon $x $ring
-    via1 [expr {$x + 0.5}] $ring
-    rect metal1 [expr {$x - 0.145}] [expr {$ring - 0.115}] [expr {$x + 0.63}] [expr {$ring + 0.115}]
-    rect metal2 [expr {$x + 0.34}] -28.3 [expr {$x + 0.66}] [expr {$ring + 0.13}]
+# in: over the sh1 heads, up to the through switch, and the pin beside its strap
+via3area -3.75 1.5 19.25 10.8
+
+# out: over the series and sh2 heads, and up beside the through switch to its strap
+via3area 19.655 1.5 47.845 6.4
+via3area 21.0 1.5 26.0 15.175
+
+# series switch in: down between the sh1 and series units, then under the series node
+set low [expr {$level(XMser) - $half(XMser) + 0.05}]
+via3area 18.25 $low 19.25 1.5
+via3area 18.25 $low [lindex $source(XMser) 1] [expr {$level(XMser) - 0.2}]
+
+# section nodes from the bottom heads down to their switches
+foreach {name x1 x2} {XMsh1 4.655 17.845 XMser 19.655 32.845 XMsh2 34.655 47.845} {
+    via3area $x1 [expr {$level($name) + 0.2}] $x2 -1.5
 }
 
-# Through switch above the row
-place XMthru sky130_fd_pr__nfet_01v8 18.75 14 w 9.5 l 0.15 nf 8
-straps 18.75 14 8 9.5 -2.5 2.5
-rect metal2 15.8 11.37 20.83 11.63
-via2 16.0 11.5
-via2 16.0 2.69
-rect metal3 15.835 2.525 16.165 11.665
-rect metal2 16.67 16.37 21.7 16.63
-via2 21.5 16.5
-via2 21.5 2.69
-rect metal3 21.335 2.525 21.665 16.665
+# vss bar along the bottom, with teeth up to the shunt sources and the series switch ring
+via2area -27 -28.3 56 -25.3
+via3area -27 -28.3 56 -25.3
+via3area 8.5 -25.3 14.0 [expr {$level(XMsh1) - 0.2}]
+via3area 24.5 -25.3 28.5 [expr {$low - 0.4}]
+via3area 38.5 -25.3 44.0 [expr {$level(XMsh2) - 0.2}]
+foreach {name x nf wf} $switches {
+    bodytie $x $level($name) $nf $wf -1
+}
+
+# Through switch ring to vss over the top and down the left edge on metal4
+bodytie 18.75 11 9 8.45 1
+rect metal2 16.4 16.0 21.4 17.6
+via2area 16.4 16.5 21.4 17.6
+via3area 16.4 16.5 21.4 17.6
+rect metal4 -27 16.5 21.4 18.5
+rect metal4 -27 -28.3 -25 18.5
 
 # gate fed from stepb through its resistor
 place XRgate sky130_fd_pr__res_high_po_0p35 12.5 20.0 l 20.78
-rect metal1 12.375 8.9 16.46 9.13
+rect metal1 12.375 8.9 16.22 9.13
 via1 12.5 31.39
 rect metal2 12.34 26.77 12.66 31.52
 
-# Pad-side shunt capacitor, flipped so its top plate faces the in bus
+# Pad-side shunt capacitor, flipped so its top plate faces the in plate
 mirror XCsh1 sky130_fd_pr__cap_mim_m3_1 -12 0 w 11.7 l 11.7
-rect metal4 -6.0 2.2 -3.2 3.2
-via3 -3.5 2.69
-via2 -3.5 2.69
-rect metal3 -3.75 2.4 -3.25 3.0
-rect metal3 -5.5 -2.9 5.7 -2.48
-via2 5.5 -2.69
+rect metal4 -5.9 1.5 -3.2 3.5
+rect metal3 -5.5 -3.5 4.655 -1.5
 
 # Bleed resistor from in to vss
 place XRbleed sky130_fd_pr__res_high_po_0p35 -5 -8.56 l 20.5
 via1 -5 2.69
+rect metal2 -5.16 2.55 -3.3 2.83
+via2 -3.5 2.69
 via1 -5 -19.81
-rect metal2 -5.16 -28.3 -4.84 -19.68
+rect metal2 -5.16 -25.3 -4.84 -19.68
 
 # Gate drivers
 inverter XMdrv1 -16 24
@@ -143,29 +171,31 @@ rect metal2 -16.38 26.07 -20.5 26.33
 via1 -20.5 26.2
 rect metal2 -16.38 26.77 12.66 27.03
 
-# stepon to the section switch gates on metal3
+# stepon down the left on metal3, then along under the section switches on metal2
 via2 -22.22 24.45
 rect metal2 -22.38 24.07 -22.06 24.6
-rect metal3 -22.385 -26.165 -22.055 24.615
-rect metal3 -22.385 -26.165 40.0 -25.835
-foreach {x nf wf} {11.25 4 11 26.25 2 12 41.25 4 14} {
+rect metal3 -22.385 -20.665 -22.055 24.615
+rect metal3 -22.385 -20.665 2.0 -20.335
+via2 1.8 -20.5
+rect metal2 1.6 -20.63 39.7 -20.37
+foreach {name x nf wf} $switches {
+    set y $level($name)
     set frame [expr {[strip $x $nf 0] - 0.485}]
-    set low [expr {-16 - $wf / 2.0 - 0.39}]
-    rect metal1 [expr {$frame - 0.115}] [expr {$low - 0.5}] [expr {$frame + 0.115}] $low
-    via1 $frame [expr {$low - 0.35}]
-    rect metal2 [expr {$frame - 0.13}] -26.1 [expr {$frame + 0.13}] [expr {$low - 0.35}]
-    via2 $frame -26.0
+    set frame_bottom [expr {$y - $wf / 2.0 - 0.39}]
+    rect metal1 [expr {$frame - 0.115}] -20.5 [expr {$frame + 0.115}] $frame_bottom
+    via1 $frame -20.5
 }
 
-# Supply rails
-rect metal2 -24 -28.3 56 -27.7
-rect metal2 -24 39.7 56 40.3
+# driver vdd rail
+rect metal2 -24 39.7 -14 40.3
 
 # Ports
-pin in metal2 4.0 2.49 5.0 2.89
-pin out metal2 46.6 2.49 47.6 2.89
+# in and out sit beside the through switch's straps and vss between the shunt teeth, because
+# the extraction puts each port's node where its label is.
+pin in metal4 14.8 7.0 16.1 10.5
+pin out metal4 21.4 11.5 22.9 15.0
 pin step metal1 -14.5 26.085 -14.0 26.315
-pin vss metal2 -24 -28.3 -23 -27.7
+pin vss metal4 22.0 -28.3 30.0 -25.3
 pin vdd metal2 -24 39.7 -23 40.3
 
 check att_in

@@ -9,7 +9,7 @@ set l6 3.09
 set l9 2.56
 set w3 28.96
 set w6 23.44
-set w9 16.24
+set w9 16.06
 set wload 16.90
 
 # Inverter pair as in att_in, n device at y and p device 5 um above, rails at railn and railp
@@ -42,14 +42,13 @@ proc inverter {name x y railn railp} {
     rect metal1 $x [expr {$y + 2.085}] [expr {$x + 2.0}] [expr {$y + 2.315}]
 }
 
-# Section resistor unit, 5.73 um wide, heads on metal2 at y +- 2.69
+# Section resistor unit, 5.73 um wide, each head covered by a via1 array onto metal2
 proc segment {name x y l} {
     place $name sky130_fd_pr__res_high_po_5p73 $x $y l $l
-    foreach side {2.69 -2.69} {
-        foreach dx {-1.5 0 1.5} {
-            via1 [expr {$x + $dx}] [expr {$y + $side}]
-        }
-    }
+    set near [expr {$l / 2.0 + 0.015}]
+    set far [expr {$l / 2.0 + 1.98}]
+    via1area [expr {$x - 2.8}] [expr {$y + $near}] [expr {$x + 2.8}] [expr {$y + $far}]
+    via1area [expr {$x - 2.8}] [expr {$y - $far}] [expr {$x + 2.8}] [expr {$y - $near}]
 }
 
 # Dummy unit with both heads tied to its guard ring and no vias
@@ -67,25 +66,39 @@ proc riser {x y1 y2} {
     rect metal3 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.165}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.165}]
 }
 
-# Switch guard ring to the vss bar
-proc ringtie {x wf} {
-    set ring [expr {-$wf / 2.0 - 0.785}]
-    mcon $x $ring
-    via1 [expr {$x + 0.5}] $ring
-    rect metal1 [expr {$x - 0.145}] [expr {$ring - 0.115}] [expr {$x + 0.63}] [expr {$ring + 0.115}]
-    rect metal2 [expr {$x + 0.34}] -8.8 [expr {$x + 0.66}] [expr {$ring + 0.13}]
+# Switch with full-width strips, the upper half of its strips of one parity strapped on
+# metal3 and the lower half of the other; returns the upper and lower strap extents
+# The straps stop 0.05 um inside the strip ends for via2's end enclosure, and 0.4 um apart
+# because both are wide metal3.
+proc place_switch {name x y nf wf upper} {
+    place $name sky130_fd_pr__nfet_01v8 $x $y w $wf l 0.15 nf $nf
+    fingers $x $y $nf $wf
+    gateframe $x $y $nf $wf
+    set offset [expr {$wf / 4.0 + 0.075}]
+    set height [expr {$wf / 2.0 - 0.25}]
+    set high [strap3 $x $y $nf $wf $upper $offset $height]
+    set low [strap3 $x $y $nf $wf [expr {1 - $upper}] [expr {-$offset}] $height]
+    return [list $high $low]
+}
+
+# Guard ring bottom of a switch onto metal3, down to the vss bar at ybar
+# The row stops short of the left strip so that the gate frame can leave past it.
+proc bodytie {x y nf wf ybar} {
+    set ring [expr {$y - $wf / 2.0 - 0.785}]
+    set left [expr {[strip $x $nf 0] - 0.1}]
+    set right [expr {[strip $x $nf $nf] + 0.5}]
+    rect mcon $left [expr {$ring - 0.085}] $right [expr {$ring + 0.085}]
+    rect metal1 [expr {$left - 0.06}] [expr {$ring - 0.16}] [expr {$right + 0.06}] [expr {$ring + 0.16}]
+    rect via1 [expr {$left + 0.05}] [expr {$ring - 0.13}] [expr {$right - 0.05}] [expr {$ring + 0.13}]
+    rect metal2 [expr {$left - 0.06}] [expr {$ring - 0.14}] [expr {$right + 0.06}] [expr {$ring + 0.14}]
+    rect via2 [expr {$left + 0.05}] [expr {$ring - 0.14}] [expr {$right - 0.05}] [expr {$ring + 0.14}]
+    rect metal3 [expr {$left - 0.06}] $ybar [expr {$right + 0.06}] [expr {$ring + 0.165}]
 }
 
 # Input capacitor, three units, top plates a and bottom plates in
 # The bottom plates face the LNA's follower output, whose low impedance bears their 50 fF to
 # the substrate better than a does.
 mimcolumn XCin 16 -13 29 29 3
-
-# take a out between the first two units, past the bottom plate strip
-rect metal4 28.0 2.2 32.8 2.8
-via3 32.6 2.5
-via2 32.6 2.5
-rect metal3 32.2 2.2 33.0 2.8
 
 # Section and load capacitors in one row, top edges aligned at ytop
 # The bottom plates face the section nodes and x, which their switches hold when the section
@@ -113,58 +126,70 @@ set last $x
 rect metal3 $right(XC3a) [expr {$bottom(XC3a) + 1.0}] $left(XC3b) [expr {$bottom(XC3a) + 4.0}]
 
 # Run the out bus high enough that its via3 pads clear every capm by 1.34 um (capm.11).
-rect metal4 38.0 41.2 [expr {$last - $gap}] 41.8
+# It stays 1 um of metal4 alone, because out's capacitance sets the steps.
+rect metal4 35.155 41.2 [expr {$last - $gap}] 42.2
 
-# Switch row at y = 0, a on metal2 at +2.5 and the sections at -2.5
+# Switch row, bottoms aligned at ybottom, a on the lower straps and the other side on the upper
+set ybottom -7.0
+set ybar -8.4
 set xthru 37.0
-place XMthru sky130_fd_pr__nfet_01v8 $xthru 0 w 9.5 l 0.15 nf 8
-straps $xthru 0 8 9.5 2.5 -2.5
-set xs3 $center(XC3a)
-place XMs3 sky130_fd_pr__nfet_01v8 $xs3 0 w 11.2 l 0.15 nf 5
-straps $xs3 0 5 11.2 2.5 -2.5
-set xs6 $center(XC6)
-place XMs6 sky130_fd_pr__nfet_01v8 $xs6 0 w 9.25 l 0.15 nf 4
-straps $xs6 0 4 9.25 2.5 -2.5
-set xs9 $center(XC9)
-place XMs9 sky130_fd_pr__nfet_01v8 $xs9 0 w 12 l 0.15 nf 3
-straps $xs9 0 3 12 2.5 -2.5
 set xload $center(XCload)
-place XMload sky130_fd_pr__nfet_01v8 $xload 0 w 13 l 0.15 nf 5
-straps $xload 0 5 13 -1.0 -4.5
+set xs3 $center(XC3a)
+set xs6 $center(XC6)
+set xs9 $center(XC9)
+set switches [list XMthru $xthru 9 8.45 1 XMload $xload 10 6.5 0 XMs3 $xs3 5 11.2 0 XMs6 $xs6 4 9.25 0 XMs9 $xs9 3 12 0]
+foreach {name x nf wf upper} $switches {
+    set y [expr {$ybottom + $wf / 2.0 + 0.995}]
+    set level($name) $y
+    lassign [place_switch $name $x $y $nf $wf $upper] upperstrap($name) lowerstrap($name)
+    bodytie $x $y $nf $wf $ybar
+}
 
-# a across the switch row
-rect metal2 32.4 2.2 [expr {[strip $xs9 3 3] + 0.16}] 2.8
+# a plane on metal5 from the input capacitor's top plates along under the switch row
+set atop -3.0
+rect metal5 2.0 -8.0 167.0 $atop
+via4area 2.0 -8.0 29.0 $atop
+foreach name {XMthru XMs3 XMs6 XMs9} {
+    lassign $lowerstrap($name) x1 x2
+    set y1 [expr {$ybottom + 0.995 + 0.05}]
+    via3area $x1 $y1 $x2 $atop
 
-# take out from the through switch up to the out bus
-riser [strip $xthru 8 7] -2.5 41.5
-via3 [strip $xthru 8 7] 41.5
+    # via4 needs a pad at least 1.56 um wide, wider than the narrow straps
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set half [expr {max(($x2 - $x1) / 2.0, 0.8)}]
+    via4area [expr {$middle - $half}] $y1 [expr {$middle + $half}] $atop
+}
 
-# bring the section nodes up to their bottom plates
-riser [strip $xs3 5 3] -2.5 [expr {$bottom(XC3a) + 0.5}]
-riser [strip $xs6 4 1] -2.5 [expr {$bottom(XC6) + 0.5}]
-riser [strip $xs9 3 1] -2.5 [expr {$bottom(XC9) + 0.5}]
-riser [strip $xload 5 4] -1.0 [expr {$bottom(XCload) + 0.5}]
+# out from the through switch up to the out bus, which holds the pin
+lassign $upperstrap(XMthru) x1 x2
+set strap_top [expr {$level(XMthru) + 8.45 / 2.0 - 0.05}]
+set xriser [expr {($x1 + $x2) / 2.0}]
+via3area $x1 [expr {$level(XMthru) + 0.2}] $x2 $strap_top
+via3area [expr {$xriser - 1.25}] $strap_top [expr {$xriser + 1.25}] 42.2
+
+# section nodes and x up to their bottom plates, x also to its discharge resistor
+set xrload [expr {$right(XCload) - 3.5}]
+rect metal3 [expr {$xload - 3.9}] [expr {$level(XMload) + 0.2}] [expr {$xrload + 0.3}] [expr {$bottom(XCload) + 0.5}]
+foreach {name cap half} {XMs3 XC3a 4.0 XMs6 XC6 3.5 XMs9 XC9 3.25} {
+    set x $center($cap)
+    rect metal3 [expr {$x - $half}] [expr {$level($name) + 0.2}] [expr {$x + $half}] [expr {$bottom($cap) + 0.5}]
+}
+
+# vss bar under the switch row, with the load switch source on it and the pin below that switch
+via2area 36.0 -12.0 [expr {$last + 2.0}] $ybar
+lassign $lowerstrap(XMload) x1 x2
+rect metal3 $x1 $ybar $x2 [expr {$level(XMload) - 0.2}]
 
 # Bleed from a and load discharge resistor from x
-place XRbleed sky130_fd_pr__res_high_po_0p35 44.0 0 l 4.39
-via1 44.0 2.5
-via1 44.0 -3.2
-rect metal2 43.84 -8.8 44.16 -3.07
-set xrload [expr {$right(XCload) - 3.5}]
+place XRbleed sky130_fd_pr__res_high_po_0p35 43.5 -8.5 l 4.39
+via12 43.5 -5.3
+via3area 42.7 -6.1 44.3 -4.5
+via4area 42.7 -6.1 44.3 -4.5
+via1 43.5 -11.7
 place XRload sky130_fd_pr__res_high_po_0p35 $xrload 0 l 10.02
 via12 $xrload 6.01
-rect metal3 [expr {$xrload - 0.3}] 5.85 [expr {$xrload + 0.3}] [expr {$bottom(XCload) + 0.5}]
 via1 $xrload -6.01
-rect metal2 [expr {$xrload - 0.16}] -8.8 [expr {$xrload + 0.16}] -5.88
-
-# tie the load switch source to the vss bar
-rect metal2 [expr {$xload - 0.16}] -8.8 [expr {$xload + 0.16}] -4.5
-
-# vss bar under the switch row
-rect metal2 33.5 -8.8 [expr {$last + 2.0}] -8.2
-foreach {x wf} [list $xthru 9.5 $xs3 11.2 $xs6 9.25 $xs9 12 $xload 13] {
-    ringtie $x $wf
-}
+rect metal2 [expr {$xrload - 0.16}] $ybar [expr {$xrload + 0.16}] -5.88
 
 # Section resistors in one row, dummies at both ends, R6 over C6
 set yrow 48.5
@@ -188,8 +213,8 @@ rect metal2 [expr {$x6 + 5.84}] [expr {$low - 0.2}] [expr {$x6 + 16.66}] [expr {
 
 # drop out from the row to the out bus
 set xout [expr {$x6 + 3.75}]
-riser $xout $top 41.5
-via3 $xout 41.5
+riser $xout $top 41.7
+via3 $xout 41.7
 
 # m3 and m6 straight down to their plates, m9 from the top of XR9a
 set xm3 [expr {min($x6 - 15.0, $right(XC3b) - 0.5)}]
@@ -204,10 +229,10 @@ rect metal3 [expr {$xm9 - 0.3}] [expr {$ytop - 0.5}] [expr {$xm9 + 0.3}] 43.3
 set ygate -21.94
 set lgate 20.78
 set frames {}
-foreach {name x nf wf} [list XRgthru $xthru 8 9.5 XRgload $xload 5 13 XRg3 $xs3 5 11.2 XRg6 $xs6 4 9.25 XRg9 $xs9 3 12] {
+foreach {name x nf wf} [list XRgthru $xthru 9 8.45 XRgload $xload 10 6.5 XRg3 $xs3 5 11.2 XRg6 $xs6 4 9.25 XRg9 $xs9 3 12] {
     set xr [expr {[strip $x $nf 0] - 0.485}]
     place $name sky130_fd_pr__res_high_po_0p35 $xr $ygate l $lgate
-    rect metal1 [expr {$xr - 0.125}] -9.6 [expr {$xr + 0.115}] [expr {-$wf / 2.0 - 0.16}]
+    rect metal1 [expr {$xr - 0.125}] -9.6 [expr {$xr + 0.115}] [expr {$ybottom + 0.995 - 0.16}]
     via12 $xr [expr {$ygate - $lgate / 2.0 - 1.0}]
     lappend frames $xr
 }
@@ -239,15 +264,17 @@ foreach xd $outputs xr $frames {
 set xend [expr {$last + 2.0}]
 rect metal2 0 [expr {$railn - 0.3}] $xend [expr {$railn + 0.3}]
 rect metal2 0 [expr {$railp - 0.3}] 46.0 [expr {$railp + 0.3}]
-rect metal2 [expr {$xend - 0.6}] $railn $xend -8.2
+rect metal2 [expr {$xend - 1.0}] $railn $xend -12.0
 
 # Ports
+# out sits on the through switch's riser and vss under the load switch, because the extraction
+# puts each port's node where its label is.
 pin in metal3 0.6 -13.5 1.6 -12.5
-pin out metal4 [expr {$last - $gap - 1.0}] 41.2 [expr {$last - $gap}] 41.8
+pin out metal4 [expr {$xriser - 1.25}] 41.2 [expr {$xriser + 1.25}] 42.2
 foreach x $pairs name {thru r3 r6 r9} {
     pin $name metal1 [expr {$x + 1.5}] [expr {$ydrv + 2.085}] [expr {$x + 2.0}] [expr {$ydrv + 2.315}]
 }
-pin vss metal2 0 [expr {$railn - 0.3}] 1.0 [expr {$railn + 0.3}]
+pin vss metal3 46.0 -12.0 55.0 $ybar
 pin vdd metal2 0 [expr {$railp - 0.3}] 1.0 [expr {$railp + 0.3}]
 
 check att_rear
