@@ -14,7 +14,8 @@ XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 * gain stage
 * M1 at gm/Id near 9 and 8 mA keeps Cgs within the rfin budget
 * Fingers of 3.75 um match the replica, so the 80:1 ratio holds at every corner.
-XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
+* Its gates are contacted at both ends, which widens each source and drain strip to 0.35 um.
+XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=80 ad=105 as=105 pd=656 ps=656
 * lvt cascode holds ib near 1.3 V, where the bias outputs at 1.71 V stay saturated
 XM2 d ib cn vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
 * RL 88 ohm carries 7 mA, 0.6 V drop

@@ -7,13 +7,19 @@ load lna -force
 mimcolumn XCin 15 16 27.43 27.43 6
 
 # Gain stack: M1 and M2 split in halves around their 1/80 replicas
-# M1's even strips are its sources on vss, M2's its sources on cn.
+# M1's even strips are its sources on vss, M2's its sources on cn. M1's gates
+# are contacted at both ends, at a wider pitch, because their poly on g1 was
+# the LNA's largest wiring noise and cost 0.6 dB of gain at 2150 MHz.
+foreach {half x} {a 54.8 b 81.2} {
+    place XM1$half sky130_fd_pr__nfet_01v8 $x 20 w 3.75 l 0.15 nf 40 viagb 100 viagt 100 \
+        min_allc 0 gate_to_diffcont 0.175
+    fingers $x 20 40 3.75 0.54
+    set frame($half) [list [expr {[strip $x 40 0 0.54] - 0.6}] [expr {[strip $x 40 40 0.54] - 0.27 + 0.145}]]
+    gateframe $x 20 40 3.75 0.54
+    set source($half) [strap3 $x 20 40 3.75 0 -1.0 1.6 0.54]
+    strap3 $x 20 40 3.75 1 1.0 1.6 0.54
+}
 foreach {half x} {a 56 b 80} {
-    place XM1$half sky130_fd_pr__nfet_01v8 $x 20 w 3.75 l 0.15 nf 40 viagb 100 viagt 100
-    fingers $x 20 40 3.75
-    gateframe $x 20 40 3.75
-    set source($half) [strap3 $x 20 40 3.75 0 -1.0 1.6]
-    strap3 $x 20 40 3.75 1 1.0 1.6
     place XM2$half sky130_fd_pr__nfet_01v8_lvt $x 30 w 3.75 l 0.15 nf 40 viagb 100 viagt 100
     fingers $x 30 40 3.75
     gateframe $x 30 40 3.75
@@ -49,19 +55,18 @@ foreach half {a b} {
 rect metal4 [lindex $drain(a) 0] 30.2 [lindex $drain(b) 1] 31.8
 
 # g1 along the top of the M1 gate frames on metal2, the halves joined over the replica
-foreach x {56 80} {
-    set left [expr {$x - 9.6 - 0.6}]
-    set right [expr {$x + 9.6 - 0.24 + 0.145}]
+foreach half {a b} {
+    lassign $frame($half) left right
     rect metal1 $left 22.035 $right 22.295
     rect via1 [expr {$left + 0.03}] 22.035 [expr {$right - 0.03}] 22.295
     rect metal1 $left 17.705 $right 17.965
     rect metal2 $left 17.705 $right 17.965
     rect via1 [expr {$left + 0.03}] 17.705 [expr {$right - 0.03}] 17.965
 }
-rect metal2 45.8 22.035 89.505 22.295
+rect metal2 [lindex $frame(a) 0] 22.035 [lindex $frame(b) 1] 22.295
 
 # M1 and M2 guard rings to the vss plane, because the bodies carry RF current through the rings
-foreach x {49 55 61 73 79 85} {
+foreach x {49 55 61 74.2 80.2 86.2} {
     via1 $x 17.34
     rect metal2 [expr {$x - 0.5}] 15.1 [expr {$x + 0.5}] 17.47
     via2area [expr {$x - 0.8}] 15.1 [expr {$x + 0.8}] 16.9
@@ -75,17 +80,15 @@ foreach x {53 59 77 83} {
     via3area [expr {$x - 0.8}] 23.2 [expr {$x + 0.8}] 24.8
     via4area [expr {$x - 0.8}] 23.2 [expr {$x + 0.8}] 24.8
 }
-rect metal1 44.3 19.885 46.03 20.115
-via1 44.6 20.0
-via2 44.0 20.0
-rect metal2 43.8 19.87 44.76 20.13
-rect metal3 43.835 19.835 44.3 50.0
-via3 44.07 30.7
-rect metal4 20 30.4 44.3 31.0
+via12 41.1 20.0
+rect metal1 40.97 19.885 43.63 20.115
+rect metal3 40.85 11.835 41.35 50.5
+via3 41.1 30.7
+rect metal4 20 30.4 41.35 31.0
 
 # ib along the top of the M2 row
 rect metal1 65.4 32.035 69.9 32.265
-rect metal1 45.27 32.035 46.03 32.265
+rect metal1 42.77 32.035 46.03 32.265
 rect metal1 67.855 27.6 68.145 27.965
 rect metal1 67.855 22.035 68.145 22.4
 
@@ -195,7 +198,7 @@ rect metal3 72.9 65.5 95.7 66.5
 # Feedback resistor from fb to g1
 place XRF sky130_fd_pr__res_high_po_2p85 40 40 l 1.75
 via12 40.5 38.045
-rect metal3 40.3 37.88 44.3 38.21
+rect metal3 40.3 37.88 41.35 38.21
 via12 40.0 41.955
 rect metal3 39.835 41.79 40.165 80.3
 via3 40.0 80.0
@@ -203,7 +206,7 @@ rect metal4 39.78 79.6 47.6 80.4
 
 # Sink feed-forward capacitor, bottom plate on g1, flipped so its strip faces g1
 mirror XCff sky130_fd_pr__cap_mim_m3_1 52.7 51.2 w 15 l 15
-rect metal3 43.835 44.5 44.6 50.5
+rect metal3 40.85 44.5 44.6 50.5
 rect metal4 60.5 56.0 108.8 57.0
 via3 108.5 56.5
 rect metal3 108.335 29.9 108.665 56.7
@@ -220,8 +223,8 @@ via4area 71.5 53.6 126.0 55.6
 rect metal5 71.5 53.6 126.0 61.3
 rect metal4 44.6 59.3 130.0 61.3
 via4area 44.6 59.3 130.0 61.3
-rect metal5 45.6 15.0 90.4 25.0
-rect metal5 90.0 15.0 96.5 17.0
+rect metal5 43.4 15.0 92.8 25.0
+rect metal5 92.0 15.0 96.5 17.0
 rect metal5 96.0 15.0 127.0 30.0
 rect metal2 91.0 14.3 95.0 16.3
 via2area 91.0 14.3 95.0 16.3
@@ -231,15 +234,20 @@ via4area 91.0 14.3 95.0 16.3
 # Bias section resistors: Rbig under g1, then Rc, Rsink and Rs4
 place XRbig sky130_fd_pr__res_high_po_0p35 44 6 l 3.31
 via12 44 8.655
-rect metal3 43.835 8.49 44.165 20.0
+rect metal3 43.835 8.49 44.165 12.165
+via2 44.0 12.0
+rect metal2 40.9 11.86 44.185 12.14
+via2 41.1 12.0
 via12 44 3.345
 rect metal3 43.835 -3.165 44.165 3.51
 via2 44 -3.0
 
 place XRc sky130_fd_pr__res_high_po_0p35 49.5 6 l 3.5
 via1 49.5 8.75
-rect metal2 45.2 8.62 49.66 8.88
-via2 45.4 8.75
+rect metal2 46.8 8.62 49.66 8.88
+via2 47.0 8.75
+rect metal3 46.835 -4.165 47.165 8.915
+via2 47.0 -4.0
 via12 49.5 3.25
 rect metal3 49.335 -3.165 49.665 3.415
 via2 49.5 -3.0
@@ -265,9 +273,9 @@ rect metal3 56.935 -9.165 57.265 12.045
 via2 57.1 -9.0
 
 # ib from its bus to the M2 gates, clear of M1's straps
-rect metal3 45.235 -4.165 45.565 32.465
-via2 45.4 -4.0
-via12 45.4 32.3
+rect metal3 42.735 -4.165 43.065 32.465
+via2 42.9 -4.0
+via12 42.9 32.3
 
 # PMOS source bias
 place XMpn sky130_fd_pr__nfet_01v8 60 6 w 3.75 l 0.15 nf 1
@@ -378,7 +386,7 @@ via2 108.5 -9.0
 
 # Bias buses
 rect metal2 43.5 -3.15 80.0 -2.85
-rect metal2 45.2 -4.15 80.0 -3.85
+rect metal2 42.7 -4.15 80.0 -3.85
 rect metal2 53.0 -5.15 105.0 -4.85
 rect metal2 58.5 -6.15 131.0 -5.85
 rect metal2 73.0 -7.15 90.0 -6.85
