@@ -18,11 +18,11 @@ XCinf g1 in sky130_fd_pr__cap_mim_m3_1 w=27.43 l=27.43
 XM1 cn g1 vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=80 ad=105 as=105 pd=656 ps=656
 * lvt cascode holds ib near 1.3 V, where the bias outputs at 1.71 V stay saturated
 XM2 d ib cn vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=80 ad=87 as=87 pd=646.4 ps=646.4
-* RL 95 ohm carries 7 mA, 0.65 V drop
-XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=2.0
-XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=2.0
-XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=2.0
-XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=2.0
+* RL 88 ohm carries 7 mA, 0.62 V drop
+XRLa vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLb vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLc vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
+XRLd vdd d vss sky130_fd_pr__res_high_po w=2.85 l=1.82
 * PMOS source beside RL, 0.9 mA at 10 times the bias diode
 XMP d pbias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
 

@@ -632,3 +632,156 @@ plates, whose edge lies 0.2 um outside the capacitor. In att_rear the via3
 pads of the output bus sat 0.94 um from a capacitor top plate where 1.34 um is
 needed. Each was mended in its script, and ``signoff run`` of each block's
 configuration ends SIGNOFF PASS.
+
+Wiring drawn for LVS, signed off on capacitance
+-----------------------------------------------
+
+Every block was first drawn to pass LVS and signed off on Magic's
+capacitance-only extraction, which gives a wire no resistance. Each finger met
+its strap through one via1, the straps were 0.26 to 0.4 um of metal2, and the
+supply pins 1.0 by 0.3 um of metal2. Extracted with resistance (``parasitics =
+"rc"``), the landed blocks read an LNA gain of 6.38 dB at ff_hot, an s2d gain
+of -1.59 dB at ff_cold, an input step of 9.78 dB and a 3 dB rear step of
+1.79 dB, and the whole chain 3.97 to 7.74 dB of gain and 11.8 to 14.0 dB of
+noise figure at tt (``signoff sim signoff/arofe_rc.toml sparam noise steps
+lnaop --corner tt`` at commit 3b048fe). The cause was the sign-off, which could
+not see what the wiring costs. Every block's configuration now extracts
+resistance, ``signoff/arofe_rc.toml`` holds the chain's small-signal rows on the
+five resistance extractions, and every block was redrawn by the rules of the
+next note.
+
+Wiring drawn for its currents
+-----------------------------
+
+Each source and drain strip carries a via1 column and a metal2 strip over its
+whole finger (``fingers`` in layout/common.tcl), and metal3 straps cross the
+strips of one net with a via2 column on each (``strap3``). Supplies and
+grounds run on stacked metal with via arrays, at no more than half the
+technology LEF's density at 90 C. The pins sit where the current enters,
+because the extraction's port node is the label's place.
+
+In the LNA, shorting one net's wire resistors at a time in the extracted
+bench showed where the gain went. The first redraw (metal3 straps, metal5 vss
+plane over M1 and the sinks, metal4 and metal5 vdd rail) gave 8.93 dB at
+ff_hot. Tying the transistors' bodies to the vss pin in that netlist gave
+1.1 dB more, because M1's and M2's guard rings reached vss only through the
+local interconnect, so RF current in the body moved the bulk. Both rings now
+carry metal1 on three sides and drop to the vss plane through via stacks,
+which gave 9.88 dB. A metal2 strap with a via1 row over both gate bars of M1
+gave 10.05 dB. The feedback capacitor moved above M2b, because M1b's metal3
+straps now ran under its old place.
+
+M1's source contacts
+--------------------
+
+The wiring from the LNA's vss pin to M1's 80 sources reads 0.625 ohm with
+every source tied, against the 0.5 ohm target. Of that, 0.54 ohm is in the
+resistors that Magic puts between each terminal and its strip (the diffusion
+contacts at 185 ohm a cut, one column of about 11 on each 3.75 um strip), and
+the metal from the strips to the pin is under 0.1 ohm. The kit's generator
+draws one contact column on each strip at this gate length, so the target
+cannot be met by wiring. It stays in ``signoff/pending`` with its figure, and
+RL is 88 ohm instead of 86 ohm, which wins back the gain that the 0.625 ohm
+costs (lna_gain 10.17 dB at ff_hot with resistance, ``signoff run
+signoff/lna.toml``).
+
+Merged netlists extracted with resistance
+-----------------------------------------
+
+``make merged`` extracted each block through its own configuration, which now
+sets ``parasitics = "rc"``. The extraction then gave every finger terminal a
+node of its own, no two fingers shared their nets, and the merge would have
+left the transient configurations on the unmerged netlists. The merged
+netlists now come from layout/extract.toml, a configuration of the five drawn
+blocks with capacitance only, which no sign-off runs.
+
+Device groups not found on a resistance extraction
+--------------------------------------------------
+
+The operating-point bench found no M1 on the resistance extraction, because
+each terminal there is a node ``NET__LABEL`` of its own. It now compares the
+net before the double underscore (tests/test_lnaop.py). The same bench prints
+each block's largest rail drop on those netlists (``--rails``), from an
+operating point at every corner, as the row ``rc_rail_drop``.
+
+Second-order intercept of the LNA
+---------------------------------
+
+The LNA's own product was analysed at ss_cold on the drawn chain with the
+redrawn LNA, in scratch copies of one iip2 run (``signoff sim
+signoff/arofe.toml iip2 --corner ss_cold`` at commit 3d6576a, each device
+changed in the copy's netlist). Referred to the input at the LNA's output it
+read +4.21 dBm, and the chain -0.83 dBm.
+
+| Change | At the LNA output | At the s2d input | Chain |
+|---|---|---|---|
+| none | +4.21 dBm | +4.44 dBm | -0.83 dBm |
+| feedback follower sink at 2.0 mA, not 1.5 mA | +5.39 dBm | +5.65 dBm | -0.12 dBm |
+| feedback follower sink at 2.5 mA | +6.06 dBm | +6.35 dBm | +0.26 dBm |
+| output follower sink at 4.0 mA, not 3.2 mA | +4.91 dBm | +5.16 dBm | -0.41 dBm |
+| positive-feedback capacitor halved | +4.75 dBm | +4.99 dBm | -0.51 dBm |
+| cascode 1.5 times wider | +4.42 dBm | +4.66 dBm | -0.75 dBm |
+| sink feed-forward capacitor removed | +4.12 dBm | +4.32 dBm | -0.43 dBm |
+
+The product comes mostly from the feedback follower, whose current swings with
+the RF, C2 and the feedback MIM that it drives, and then from the output
+follower. The cascode and M1 play a small part. The positive-feedback
+capacitor sets the gain at 2150 MHz and the loop's gain margin (10.52 dB at
+ss_cold), so it was not cut. Attempt 4, on the LNA side: the feedback
+follower's sink has 20 fingers in place of 15 (2.0 mA). Kept. It costs
+0.9 mW, and power reads 31.3 mW at tt against the 32 mW limit, which leaves no
+room for 2.5 mA or for the output follower's 4.0 mA together. The chain reads
+-0.14 dBm at ss_cold and the share at the s2d input +5.73 dBm (``signoff sim
+signoff/arofe.toml stability iip2 --corner ss_cold`` at commit 21f12d1), so the
+row stays in ``signoff/pending``.
+
+Switch widths that the extraction connects through 87 ohm
+---------------------------------------------------------
+
+At some finger widths (8.4, 8.8, 9.0, 9.6, 10.4 and 13 um, and even finger
+counts at 9.5, 11 and 19 um) Magic's resistance extraction joins the terminal
+of one outer strip through about 87 ohm, in a lone device as in the blocks.
+The first att_in redraw lost about 0.07 dB of its step that way. Each switch
+width of both attenuators was extracted alone before use. The through switches
+are 9 fingers of 8.45 um, att_in's shunt at the LNA 5 of 11.2 um, its series
+switch 3 of 8 um, and att_rear's load switch 10 of 6.5 um. att_in's shunt at
+the pad is 5 fingers of 9.2 um (46 um, not 44 um), because that leg's contacts
+and wiring add about 7 ohm and the step had moved down.
+
+Switch contacts in the attenuators' paths
+-----------------------------------------
+
+The extraction counts about one 185 ohm contact per 0.4 um of strip, so each
+side of a switch costs about 150/W ohm (W in um). att_in's through path keeps
+about 4 ohm of contacts, which costs about 0.25 dB of the chain's gain and noise
+figure at tt, and att_rear's through path 0.15 to 0.29 dB of gain (wire
+resistors of each block set to zero in ``signoff sim signoff/arofe_rc.toml
+sparam noise --corner tt``). The contacts also lowered the rear 2 to 3 step, so
+the 9 dB section's MIM is 16.06 um (was 16.24 um), which brings the chain's 3
+to 4 step at tt from 3.06 to 3.18 dB down to 2.96 to 3.05 dB. att_rear's out bus
+stays 1 um of metal4, because 2 um of metal4 and metal5 added 13 fF to vss at
+the s2d input.
+
+Resistor heads counted twice
+----------------------------
+
+A resistor's head, covered by a via1 array, still reads 2.66 ohm from its metal2
+to the resistor terminal for a 5.73 um head (4.24 ohm with three via1), and
+about 28 ohm for a 1.41 um head in the bias block (52 ohm with one via1). The
+kit's res_high_po model holds its own end resistance, so the extraction counts
+the head again. In the bias block the source resistor's head alone costs
+0.59 uA of ib_lna at ss_hot. The rail drop of ``rc_rail_drop`` is read at the
+transistors' terminals, because a resistor's extracted terminal lies past its
+own head.
+
+Bias block tracks
+-----------------
+
+With metal2 now running up every strip of the bias block, its tracks moved to
+metal3 and its risers to metal4. The first drawing broke the 1.34 um spacing of
+other nets' metal3 from a MIM top plate (capm.11) twice, once at a top-plate
+via3 and once at the notch of a vss strap narrower than its bottom plate. A
+riser of 1.2 um under a 0.6 um track took only two via3 cuts, each at 0.36 of
+the LEF figure, so the supply risers are 2.0 um. ``bias_lna_current`` reads
+82.96 uA at ss_hot with resistance against 81.35 uA before (``signoff run
+signoff/bias.toml``), and the start-up 113.2 ns at tt.

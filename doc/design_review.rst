@@ -5,7 +5,9 @@ The plan of the front end was reviewed before design, and again once the first
 circuits existed (S1, S2), and once more after the first landing at the
 typical corner (C1 to C7). C8 to C12 came from a review of the changed blocks
 and from the runs at the crossings of the ranges, and D1 to D6 from a review of
-the signed-off design with att_in and the LNA drawn. Each finding below broke the
+the signed-off design with att_in and the LNA drawn. E1 to E5 came from a review
+of the drawn chain with resistance extracted, and G1 to G5 from a review of the
+plan to redraw its wiring. Each finding below broke the
 design with a concrete case. The table gives the case, its severity, the fix, and the bench or run
 that covers it. Every bench named here runs at all five corners of the
 sign-off configuration unless its row says otherwise, and what is still open
@@ -260,6 +262,82 @@ stands in ``signoff/pending``.
      - minor
      - Each block's Magic script writes a LEF abstract beside its GDS.
      - the ``lef`` check of each block's configuration
+   * - E1
+     - Capacitance-only extraction gives a wire no resistance. With resistance
+       the LNA's own gain read 6.38 dB at ff_hot, the s2d's -1.59 dB at
+       ff_cold, the input step 9.78 dB and the 3 dB rear step 1.79 dB, and the
+       chain 3.97 dB of gain and 14.0 dB of noise figure at tt.
+     - blocker
+     - Every block redrawn for its currents, each block's configuration and
+       the chain's small-signal runs extracted with resistance, and the circuit
+       changed where wiring was not enough (RL, M1's and the followers' gates
+       contacted at both ends).
+     - each block's row in its own configuration with ``parasitics = "rc"``,
+       the rows of signoff/arofe_rc.toml, and the wiring-cost table in the
+       design notes
+   * - E2
+     - The LNA's vss pin was 1.0 by 0.3 um of metal2 and carried 11 to 14 mA
+       where the technology LEF allows 0.84 mA for that width. Every block's
+       supply pins were that size.
+     - blocker
+     - Straps, rails, pins and cuts sized at no more than half the LEF's
+       density at 90 C. The LNA's vdd and vss are metal5 planes with via
+       arrays.
+     - the current-density table in the design notes, and ``rc_rail_drop``
+   * - E3
+     - IIP2 read -0.65 dBm at ss_cold against +1.37 dBm, with three attempts on
+       the s2d only, while the LNA's own product was as large.
+     - serious
+     - The LNA's product was analysed at ss_cold (followers, cascode,
+       feedback) and the feedback follower now runs at 2.0 mA (attempt 4).
+     - ``iip2`` and ``iip2_rear_share`` at every corner, the row pending
+   * - E4
+     - With 0.35 pF of pad and ESD at rfin, S11 at ff_cold reads -6.98 dB.
+     - serious
+     - None yet: the pad tolerance becomes a row of the core's assembly.
+     - listed in ``signoff/pending``
+   * - E5
+     - The README quoted a CI time from another machine.
+     - minor
+     - Each figure names its run and its machine.
+     - README
+   * - G1
+     - The tightest gain row is the gain with 25 ohm IF ports, with 0.41 dB of
+       margin on capacitance only, and the attenuators' through paths were
+       unbudgeted.
+     - serious
+     - One budget of 0.5 dB for the chain's code-0 gain at ff_hot with 25 ohm
+       IF ports, and the circuit gains what the wiring costs.
+     - ``rc_gain_low_if`` at every corner and the wiring-cost table
+   * - G2
+     - A 0.3 ohm source rule for M1 is below what its contacts allow (0.40 ohm
+       before any metal).
+     - serious
+     - The target is 0.5 ohm with contacts. The drawn LNA reads 0.64 ohm, of
+       which 0.54 ohm is the terminal resistance of one contact column per
+       strip, so the target is pending and RL wins back the gain.
+     - ``lna_gain`` with resistance, the figure in the design notes
+   * - G3
+     - In the assembled core the rails would add about 0.84 ohm per 100 um of
+       metal4 between rfin's ground and the LNA's vss pin.
+     - serious
+     - None yet: the LNA's vss gets a strap of its own to a pin beside rfin
+       when the core is assembled.
+     - listed in ``signoff/pending``
+   * - G4
+     - No limit held the supply drop, and the saturation margin had 48 mV of
+       room at ff_hot on capacitance only.
+     - serious
+     - Each rail drops at most 10 mV at ff_hot from its pin to its farthest
+       transistor, and lnaop runs on the resistance extractions.
+     - ``rc_rail_drop``, ``rc_saturation_margin`` and ``rc_m1_current`` at
+       every corner
+   * - G5
+     - The crossings ran on capacitance only, while the input step at
+       ``x_ss_low_rc_hot`` had 0.03 dB of margin.
+     - minor
+     - signoff/arofe_crossings.toml extracts resistance.
+     - every crossing row with resistance
 
 With 25 ohm IF ports the gain at code 0 is 10.31 dB at worst, at ff_hot
 (``signoff sim signoff/arofe.toml sparam --corner ff_hot --at rif=25`` with

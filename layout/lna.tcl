@@ -99,7 +99,7 @@ rect metal3 68.055 19.735 68.385 29.565
 
 # Load resistors, vdd on a metal2 plate above and d from M2a straight below
 foreach {name x} {XRLa 48 XRLb 52.5 XRLc 57 XRLd 61.5} {
-    place $name sky130_fd_pr__res_high_po_2p85 $x 44 l 2.0
+    place $name sky130_fd_pr__res_high_po_2p85 $x 44 l 1.82
     via1area [expr {$x - 1.2}] 45.05 [expr {$x + 1.2}] 46.7
     via1area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.95
     via2area [expr {$x - 1.2}] 41.3 [expr {$x + 1.2}] 42.3
