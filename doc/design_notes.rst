@@ -785,3 +785,176 @@ riser of 1.2 um under a 0.6 um track took only two via3 cuts, each at 0.36 of
 the LEF figure, so the supply risers are 2.0 um. ``bias_lna_current`` reads
 82.96 uA at ss_hot with resistance against 81.35 uA before (``signoff run
 signoff/bias.toml``), and the start-up 113.2 ns at tt.
+
+Supply and ground paths
+-----------------------
+
+Each path runs from the block's pin to its transistors. Currents are at ff_hot
+from an operating point of the block's own bench, or of lnaop on the chain, on
+the resistance extraction. The ratio is the path's density at its narrowest
+point against the technology LEF's figure at 90 C, so the drawing rule is 0.5.
+The drop is the simulated largest drop at a transistor terminal (``rc_rail_drop``
+of ``signoff run signoff/arofe_rc.toml``, and each block's own operating point),
+diffusion contacts included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and path
+     - Current
+     - Narrowest width
+     - Cuts at the narrowest point
+     - Ratio
+     - Drop
+   * - LNA vdd pin to RL
+     - 7.9 mA
+     - 2 um rail of metal4 and metal5, 16.5 um metal2 plate
+     - via2 and via3 arrays of 16.3 by 1.2 um, via1 array on each head
+     - 0.23
+     - 8.7 mV
+   * - LNA vdd pin to the PMOS source and both followers
+     - 8.0 mA
+     - 2 um metal4 rail under a metal5 plate, 0.28 um metal2 strip
+     - via3 and via4 arrays over each strap, one via1 column a strip
+     - 0.26 (strip, with its metal1)
+     - 8.7 mV
+   * - LNA vss pin to M1
+     - 9.4 mA
+     - metal5 plane, 1.6 um metal3 and metal4 straps, 0.28 um metal2 strip
+     - about 12 via4 and 140 via3 a half, 3 via2 and 12 via1 a strip
+     - 0.32 (strip, with its metal1)
+     - 7.9 mV
+   * - LNA vss pin to the follower sinks
+     - 6.5 mA
+     - metal5 plane, 1.6 um straps, 0.28 um strips
+     - via3 and via4 arrays over each strap
+     - 0.3
+     - 7.9 mV
+   * - s2d vdd pin to the top source
+     - 4.84 mA
+     - 21.1 um metal5 strap, 0.28 um metal2 strip per two fingers
+     - 48 via4, 845 via3, 10 via2 and 31 via1 a strip
+     - 0.23
+     - 4.8 mV
+   * - s2d vdd to its bias mirror
+     - 0.13 mA
+     - 0.33 um metal3 drop
+     - one via2
+     - 0.13
+     - 6.2 mV
+   * - s2d vss pin from the tail
+     - 4.84 mA
+     - 27.5 um metal4 and metal3 riser, 0.28 um metal2 strip
+     - 544 via3, 9 via2 and 31 via1 a strip
+     - 0.27
+     - 1.9 mV
+   * - s2d vss from the bias section
+     - 0.12 mA
+     - 1.3 um metal2 rail
+     - 9 via2 and 6 via3
+     - 0.13
+     - 6.6 mV
+   * - att_in vss (RF return of the shunt legs)
+     - 81 nA DC, about 5 mA a volt at RF
+     - 3 um bar of metal2 to metal4, pin 8 by 3 um of metal4
+     - 3 via2 and 3 via1 columns on each shunt strap
+     - under 0.01
+     - 0.01 mV
+   * - att_rear vss (load switch and rings)
+     - 0.32 uA DC
+     - 3.6 um bar of metal2 and metal3
+     - 5 via2 and 5 via1 columns
+     - under 0.01
+     - 0.04 mV
+   * - bias vdd to its mirror rows
+     - 0.36 mA a row
+     - 0.6 um metal3 track
+     - 4 via3 at the riser
+     - 0.19
+     - 2.1 mV
+   * - bias vss to its core and trim
+     - 0.22 mA
+     - 0.6 um metal3 track
+     - 4 via3 at the riser
+     - 0.11
+     - 4.1 mV
+
+No path is above half its limit and no rail drops more than 10 mV. The
+attenuators' supplies carry only their gate drivers' leakage.
+
+Wiring cost
+-----------
+
+Both extractions of one commit (72a8947, RL at 95 ohm), ``signoff run`` of each
+block's configuration with and without ``parasitics = "rc"``, and of
+``signoff/arofe.toml`` (capacitance only, merged) and ``signoff/arofe_rc.toml``.
+Worst over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Capacitance only
+     - With resistance
+     - Budget
+   * - lna_gain
+     - 11.01 dB (ff_hot, drawing of 3d6576a)
+     - 10.61 dB (ff_hot)
+     -
+   * - s2d_gain
+     - 3.20 dB (ff_hot)
+     - 2.60 dB (ff_hot)
+     -
+   * - att_in_step
+     - 11.87 to 12.13 dB
+     - 11.84 to 12.14 dB
+     - 0.05 dB
+   * - rear_step
+     - 2.74 to 3.02 dB
+     - 2.75 to 3.09 dB (0.16 dB on the 0 to 1 step at ss_hot)
+     - 0.05 dB
+   * - bias_lna_current
+     - 83.18 uA (ss_hot)
+     - 82.96 uA (ss_hot)
+     -
+   * - chain gain at code 0
+     - 11.25 dB (ff_hot)
+     - 10.16 dB (ff_hot)
+     -
+   * - gain with 25 ohm IF ports
+     - 10.36 dB (ff_hot)
+     - 9.27 dB (ff_hot)
+     - 0.5 dB
+   * - noise figure
+     - 6.84 dB (ff_hot)
+     - 9.60 dB (ff_hot)
+     - 0.2 dB
+   * - S11
+     - -8.08 dB (ff_cold)
+     - -7.57 dB (ss_hot)
+     -
+   * - steps
+     - 2.72 to 3.28 dB
+     - 2.51 to 3.38 dB (ss_hot)
+     - 0.05 dB
+   * - saturation margin
+     - 0.090 V (ff_hot)
+     - 0.088 V (ff_hot)
+     -
+
+The committed design keeps RL at 88 ohm (attempt 3 of the resistance rows),
+which reads 9.93 dB of gain and 9.03 dB with 25 ohm IF ports at ff_hot with
+resistance. The gain, 25 ohm gain and noise figure rows of arofe_rc stay in
+``signoff/pending`` with three attempts each. Most of the noise is the gate
+poly of the s2d's pairs and of M1, which a Magic resistance extraction shows and
+a capacitance-only one does not. The next step is shorter pair fingers in the
+s2d (not under 7 um, where the model bin changes and costs 0.5 dB at ff_cold).
+
+IIP3 shares after the redraw
+----------------------------
+
+With every block redrawn, the IIP3 share at the s2d input reads 0.37 dBm at
+ss_hot with RL at 95 ohm and 0.92 dBm with RL at 88 ohm (a scratch copy of the
+ss_hot iip3 run of ``signoff run signoff/arofe.toml`` at commit 72a8947), against
++1 dBm. The LNA's share reads 1.12 dBm with RL at 88 ohm. The row was met before
+the redraw and is listed in ``signoff/pending`` until it is attacked.

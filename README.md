@@ -36,18 +36,38 @@ the gain has settled.
 
 ## Results
 
-The figures below come from `signoff run signoff/arofe.toml` of 2026-12-23 in
-the work tree at commit d6d0f4a, with all five blocks simulated from their
-extracted layouts (Magic's extraction, each device's parallel fingers written
-once with a multiplier; see "Every finger a device" in doc/design_notes.rst).
-That run took 563 s and ended SIGNOFF OPEN: 38 of 39 rows met, 4 of 4 faults
-caught, and only the project's own IIP2 row missed, which stands in
-`signoff/pending`. The typical corner is tt (1.8 V, 27 C), and the worst case
-is taken over the five corners of the specification. The sign-off table calls
-every analog row met, none "on the schematic". A clean clone of commit
-7a62ac5 (the same circuits) ran `.ci/run` with an empty HOME in 413 s and
-exited 0: `arofe.toml` ended SIGNOFF OPEN with the same figures and IIP2 its
-only open row, and the other six configurations ended SIGNOFF PASS.
+Every drawn block is signed off with wire resistance extracted
+(`parasitics = "rc"` in its configuration), and `signoff/arofe_rc.toml`
+simulates gain, noise figure, S11, the steps and the operating point of the
+whole chain on the five blocks' resistance extractions, every finger a device.
+Gain, noise figure and S11 are quoted from that configuration. The transients
+and the mismatch runs stay on Magic's capacitance-only extraction with each
+device's parallel fingers merged (`signoff/arofe.toml`), because with
+resistance they do not finish in CI.
+
+The figures below come from `signoff run` of both configurations of
+2026-12-24 in the work tree at commit 72a8947 (RL at 95 ohm), on this 8-core
+machine. The committed design keeps RL at 88 ohm, which reads 9.93 dB of gain
+and 9.03 dB with 25 ohm IF ports at ff_hot with resistance and keeps the LNA's
+IIP3 share (see "Wiring cost" in doc/design_notes.rst). The CI time of the last
+clean-clone run is given in the closing record of the sign-off.
+
+| Row on the resistance extractions | Limit | Worst | Worst corner | Status |
+|---|---|---|---|---|
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 10.16 dB | ff_hot | met (9.93 dB with RL at 88 ohm, pending) |
+| Gain with 25 ohm IF ports | at least 10 dB | 9.27 dB | ff_hot | missed, pending with three attempts |
+| Noise figure at code 0 | at most 7 dB | 9.60 dB | ff_hot | missed, pending with three attempts |
+| S11 at code 0 | at most -7 dB | -7.57 dB | ss_hot | met |
+| Each adjacent step | 2.4 to 3.6 dB | 2.51 to 3.38 dB | ss_hot | met |
+| Saturation margins | at least 0.05 V | 0.088 V | ff_hot | met |
+| M1 current | 6.4 to 9.6 mA | 6.62 to 9.39 mA | | met |
+| Largest rail drop of any block | at most 10 mV | 8.71 mV | ff_hot | met |
+
+The table below is from the capacitance-only sign-off before the wiring was
+redrawn, and is kept until the datasheet is regenerated. The capacitance-only
+run at 72a8947 read 11.25 dB of gain, 6.84 dB of noise figure and -8.08 dB of
+S11 at worst, and missed the IIP3 shares at ss_hot (0.56 and 0.37 dBm against
++1 dBm, RL at 95 ohm).
 
 | Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
