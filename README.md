@@ -49,8 +49,13 @@ The figures below come from `signoff run` of both configurations of
 2026-12-24 in the work tree at commit 72a8947 (RL at 95 ohm), on this 8-core
 machine. The committed design keeps RL at 88 ohm, which reads 9.93 dB of gain
 and 9.03 dB with 25 ohm IF ports at ff_hot with resistance and keeps the LNA's
-IIP3 share (see "Wiring cost" in doc/design_notes.rst). The CI time of the last
-clean-clone run is given in the closing record of the sign-off.
+IIP3 share (see "Wiring cost" in doc/design_notes.rst). A clean clone of commit fc5f8d8 (RL at 88 ohm) ran `.ci/run`
+with an empty HOME on this 8-core machine in 14 min 51 s and exited 0:
+209 tests passed, `arofe.toml` and `arofe_rc.toml` ended SIGNOFF OPEN on the
+rows of `signoff/pending` only (IIP2 -0.24 dBm and the IIP3 share at the s2d
+input 0.92 dBm; gain 9.93 dB, gain with 25 ohm IF ports 9.03 dB and noise
+figure 9.70 dB at ff_hot with resistance), and the crossings and the five
+block configurations ended SIGNOFF PASS.
 
 | Row on the resistance extractions | Limit | Worst | Worst corner | Status |
 |---|---|---|---|---|
