@@ -66,35 +66,6 @@ proc riser {x y1 y2} {
     rect metal3 [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.165}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.165}]
 }
 
-# Switch with full-width strips, the upper half of its strips of one parity strapped on
-# metal3 and the lower half of the other; returns the upper and lower strap extents
-# The straps stop 0.05 um inside the strip ends for via2's end enclosure, and 0.4 um apart
-# because both are wide metal3.
-proc place_switch {name x y nf wf upper} {
-    place $name sky130_fd_pr__nfet_01v8 $x $y w $wf l 0.15 nf $nf
-    fingers $x $y $nf $wf
-    gateframe $x $y $nf $wf
-    set offset [expr {$wf / 4.0 + 0.075}]
-    set height [expr {$wf / 2.0 - 0.25}]
-    set high [strap3 $x $y $nf $wf $upper $offset $height]
-    set low [strap3 $x $y $nf $wf [expr {1 - $upper}] [expr {-$offset}] $height]
-    return [list $high $low]
-}
-
-# Guard ring bottom of a switch onto metal3, down to the vss bar at ybar
-# The row stops short of the left strip so that the gate frame can leave past it.
-proc bodytie {x y nf wf ybar} {
-    set ring [expr {$y - $wf / 2.0 - 0.785}]
-    set left [expr {[strip $x $nf 0] - 0.1}]
-    set right [expr {[strip $x $nf $nf] + 0.5}]
-    rect mcon $left [expr {$ring - 0.085}] $right [expr {$ring + 0.085}]
-    rect metal1 [expr {$left - 0.06}] [expr {$ring - 0.16}] [expr {$right + 0.06}] [expr {$ring + 0.16}]
-    rect via1 [expr {$left + 0.05}] [expr {$ring - 0.13}] [expr {$right - 0.05}] [expr {$ring + 0.13}]
-    rect metal2 [expr {$left - 0.06}] [expr {$ring - 0.14}] [expr {$right + 0.06}] [expr {$ring + 0.14}]
-    rect via2 [expr {$left + 0.05}] [expr {$ring - 0.14}] [expr {$right - 0.05}] [expr {$ring + 0.14}]
-    rect metal3 [expr {$left - 0.06}] $ybar [expr {$right + 0.06}] [expr {$ring + 0.165}]
-}
-
 # Input capacitor, three units, top plates a and bottom plates in
 # The bottom plates face the LNA's follower output, whose low impedance bears their 50 fF to
 # the substrate better than a does.
@@ -142,7 +113,10 @@ foreach {name x nf wf upper} $switches {
     set y [expr {$ybottom + $wf / 2.0 + 0.995}]
     set level($name) $y
     lassign [place_switch $name $x $y $nf $wf $upper] upperstrap($name) lowerstrap($name)
-    bodytie $x $y $nf $wf $ybar
+    bodytie $x $y $nf $wf -1
+
+    # ring tie down to the vss bar
+    rect metal3 [expr {[strip $x $nf 0] - 0.16}] $ybar [expr {[strip $x $nf $nf] + 0.56}] [expr {$y - $wf / 2.0 - 0.785}]
 }
 
 # a plane on metal5 from the input capacitor's top plates along under the switch row
