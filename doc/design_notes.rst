@@ -958,3 +958,31 @@ ss_hot with RL at 95 ohm and 0.92 dBm with RL at 88 ohm (a scratch copy of the
 ss_hot iip3 run of ``signoff run signoff/arofe.toml`` at commit 72a8947), against
 +1 dBm. The LNA's share reads 1.12 dBm with RL at 88 ohm. The row was met before
 the redraw and is listed in ``signoff/pending`` until it is attacked.
+
+Layout: the s2d's redraw
+------------------------
+
+- With two vdd pins Magic put the port node at the last label, the east one,
+  so the bench fed vdd through 1.85 ohm of rail. The entry pins are now
+  labelled last, and vdd reads 0.94 ohm tied and vss 0.36 ohm.
+- The ib bus carried the tail diode's 0.1 mA for 80 um, so the tail's gate sat
+  about 3 mV high and its current 3.8% high. The diode now sits beside the ib
+  pin (0.5% high).
+- The p-diffusion contacts of the top source and the loads take about 14 mV,
+  so the top source kept 0.043 V at ``x_ss_low_rc_hot``. It is 540 um wide
+  (was 480 um), with the pull-up and the gate divider retrimmed to keep the
+  drains' level. A shorter pull-up alone cost 0.24 dB of IIP2 at ss_cold.
+- The pair at 8 fingers of 5 um lost 0.5 dB at ff_cold with every wire shorted,
+  because the model bin changes under 7 um. It has 5 fingers of 8 um.
+- The bias mirror's 7 um fingers were fed at a point between two contacts in the
+  extraction and dropped 14 to 16 mV. They are 7.1 um.
+
+s2d_gain reads 2.60 dB at ff_hot with resistance and 3.20 dB on capacitance only
+(``signoff run signoff/s2d.toml`` of 2026-12-24, 00:01).
+
+Attempt records that the sign-off read as files
+-----------------------------------------------
+
+The first ``signoff run signoff/arofe.toml`` of this work stopped the IIP2 row
+with an error, because the sign-off now reads each ``out_of_reach`` entry as the
+path of an attempt's record. Each attempt has its own file in doc/attempts/.
