@@ -30,11 +30,17 @@ RC_CURVE_RUNS = "build/datasheet/rc"
 CURVE_BENCHES = ["sparam", "wake"]
 RC_CURVE_BENCHES = ["sparam", "noise"]
 COMMAND = "make datasheet"
+# rows of the specification and the project quoted from the run on the resistance extractions
+RC_QUOTED = {"gain": "rc_gain", "nf": "rc_nf", "s11": "rc_s11", "gain_low_if": "rc_gain_low_if"}
+RC_SOURCE = "extracted with R"
+DESIGN_PATHS = ["blocks", "layout", "benches", "signoff/arofe.toml", "signoff/arofe_rc.toml",
+                "signoff/arofe.limits.toml", "rtl"]
 NOT_MEASURED = "not measured in this run"
 SIGNOFF_HINT = "; run `make signoff` first"
 MAX_PNG_BYTES = 100_000
 WAKE_OPTIONS = {"--freq": "freq", "--t0": "t0", "--cycles": "cycles", "--final-windows": "final_windows",
                 "--hop": "hop", "--tol-db": "tol_db"}
+MISSED_ROW = re.compile(r"^row (\S+), missed: ", re.MULTILINE)
 SETTLE_FIGURE = re.compile(r"^settle_us = (\S+)\s*$", re.MULTILINE)
 
 
@@ -84,6 +90,7 @@ class Summary:
     worst_where: str = ""
     source: str = ""
     count: int = 0
+    run: str = ""
 
     @property
     def measured(self):
@@ -267,8 +274,13 @@ def run_curves(out, jobs, config=CONFIG, benches=CURVE_BENCHES):
     command = ["signoff", "sim", config, *benches, "--corner", "tt", "--samples", "0",
                "-j", str(jobs), "--out", str(out)]
     progress("running " + " ".join(command))
-    done = subprocess.run(command)
-    if done.returncode != 0:
+    done = subprocess.run(command, stdout=subprocess.PIPE, text=True)
+    print(done.stdout, end="", flush=True)
+    missed = MISSED_ROW.findall(done.stdout)
+    if done.returncode == 1 and missed:
+        # a missed row is a figure for the datasheet, which quotes it as missed; the bench logs are read below
+        progress(f"signoff sim exited with status 1 for the missed rows {', '.join(sorted(set(missed)))}")
+    elif done.returncode != 0:
         raise ChildProcessError(f"signoff sim exited with status {done.returncode}")
 
 
@@ -365,7 +377,7 @@ def plot_noise(path, mhz, nf):
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Noise figure (dB)")
     axes.set_xlim(950, 2150)
-    axes.set_ylim(0, 8)
+    axes.set_ylim(0, max(8, math.ceil(float(np.max(nf))) + 1))
     axes.set_title("Noise figure at code 0, tt, 290 K source, wire resistance extracted", fontsize=10)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     save(figure, path)
@@ -497,7 +509,7 @@ def row_table(found, run_label):
         row = summary.row
         if summary.measured:
             cells = [number(summary.least), typical_text(summary), number(summary.greatest),
-                     summary.worst_where, summary.source, run_label]
+                     summary.worst_where, summary.source, summary.run or run_label]
         else:
             cells = ["", "", "", "", "", ""]
         rows.append([f"{row.about or row.name} (``{row.name}``)", *cells[:3], row.unit, row.limit, *cells[3:],
@@ -518,6 +530,39 @@ def code_table(corners):
                        "Gain over the band at tt (dB)", "Greatest S11 (dB)"], rows, [8, 14, 14, 10, 10, 20, 14])
 
 
+def quote_resistive(found, resistive, rc_label):
+    """Return the summaries with the rows of RC_QUOTED replaced by their figures on the resistance extractions."""
+    by_name = {summary.row.name: summary for summary in resistive}
+    quoted = []
+    for summary in found:
+        rc_name = RC_QUOTED.get(summary.row.name)
+        if rc_name is None:
+            quoted.append(summary)
+            continue
+        rc = by_name.get(rc_name)
+        if rc is None:
+            raise ValueError(f"{RC_CONFIG} has no row {rc_name} to quote for {summary.row.name}")
+        if (rc.row.min, rc.row.max, rc.row.unit) != (summary.row.min, summary.row.max, summary.row.unit):
+            raise ValueError(f"{rc_name} of {RC_CONFIG} has the limit {rc.row.limit}, and {summary.row.name} "
+                             f"{summary.row.limit}; a quoted row must keep its limit")
+        quoted.append(Summary(summary.row, rc.least, rc.greatest, rc.typical, rc.worst, rc.worst_where,
+                              RC_SOURCE if rc.source == "extracted" else rc.source, rc.count, rc_label))
+    return quoted
+
+
+def design_commit(root=Path(".")):
+    """Return the commit of the design's sources, and whether the work tree changes any of them."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0 or not head.stdout.strip():
+        raise ChildProcessError(f"git rev-parse failed: {head.stderr.strip()}")
+    changed = git("status", "--porcelain", "--", *DESIGN_PATHS)
+    if changed.returncode != 0:
+        raise ChildProcessError(f"git status failed: {changed.stderr.strip()}")
+    return head.stdout.strip(), bool(changed.stdout.strip())
+
+
 def failed_items(report):
     """Return the names of the report's failed items, spec rows first."""
     checks = report.get("checks", {})
@@ -529,23 +574,37 @@ def failed_items(report):
     return names
 
 
-def write_characteristics(path, found, corners, run_data, sweep_date, today, settle, resistive, rc_data):
-    signed = f"sign-off {run_data.date}"
-    rc_signed = f"sign-off {rc_data.date}"
+def write_characteristics(path, found, corners, run_data, sweep_date, today, settle, resistive, rc_data,
+                          commit=("unknown", False)):
+    signed = f"{Path(CONFIG).stem} {run_data.date}"
+    rc_signed = f"{Path(RC_CONFIG).stem} {rc_data.date}"
     rc_verdict = f"That run ended with the verdict {rc_data.verdict}"
     rc_failed = failed_items(rc_data.report)
     rc_verdict += f", from these failed items: {', '.join(rc_failed)}." if rc_failed else "."
     failed = failed_items(run_data.report)
-    verdict = f"That sign-off run ended with the verdict {run_data.verdict}"
+    verdict = f"The capacitance-only run ended with the verdict {run_data.verdict}"
     verdict += f", from these failed items: {', '.join(failed)}." if failed else "."
+    found = quote_resistive(found, resistive, rc_signed)
     specification = [summary for summary in found if summary.row.origin == "specification"]
     project = [summary for summary in found if summary.row.origin == "project"]
+    quoted = ", ".join(f"``{name}``" for name in RC_QUOTED)
+    rc_quoted = ", ".join(f"``{name}``" for name in RC_QUOTED.values())
+    head, changed = commit
+    design = f"the design at commit {head}"
+    if changed:
+        design += ", with changes to its sources in the work tree"
     lines = [
         ".. Generated by make datasheet (python3 -m arofe.datasheet), do not edit.",
         "",
-        f"This section is generated by ``{COMMAND}`` on {today}. The rows come from the whole sign-off run",
-        f"in ``{SIGNOFF_RUN}`` of {run_data.date} (``signoff run {CONFIG}``), and the gain of each code",
-        f"from ``make sweep-gain`` of {sweep_date}. {verdict}",
+        f"This section is generated by ``{COMMAND}`` on {today}, from runs of {design}. The rows",
+        f"{quoted} (gain, noise figure and S11 at code 0, and the gain with 25 ohm IF ports)",
+        f"come from the sign-off run on the five blocks' extractions with wire resistance, every finger a",
+        f"device, in ``{RC_SIGNOFF_RUN}`` of {rc_data.date} (``signoff run {RC_CONFIG}``), and their",
+        f"source reads \"{RC_SOURCE}\". Every other row comes from the whole sign-off run on Magic's",
+        "capacitance-only extractions with each device's parallel fingers merged, in",
+        f"``{SIGNOFF_RUN}`` of {run_data.date} (``signoff run {CONFIG}``), because the transients and",
+        "the mismatch runs do not finish in CI with resistance. The gain of each code comes from",
+        f"``make sweep-gain`` of {sweep_date} on the capacitance-only extractions. {verdict}",
         "",
         "Min and Max are taken over the corners at which a row is judged (tt, ss_cold, ss_hot, ff_cold and",
         "ff_hot unless the row names fewer), over every frequency that it covers and over its mismatch",
@@ -560,9 +619,8 @@ def write_characteristics(path, found, corners, run_data, sweep_date, today, set
         "",
         f"These rows come from the run in ``{RC_SIGNOFF_RUN}`` of {rc_data.date} (``signoff run {RC_CONFIG}``),",
         "which simulates gain, noise figure, S11, the steps and the operating point on the five blocks'",
-        f"extractions with wire resistance, every finger a device. {rc_verdict} Gain, noise figure and S11",
-        "are quoted from here. The transients and the mismatch runs below use the capacitance-only",
-        "extractions, because they do not finish in CI with resistance.",
+        f"extractions with wire resistance, every finger a device. {rc_verdict} The tables below",
+        f"quote {rc_quoted} from here as {quoted}.",
         "",
         *row_table(resistive, rc_signed),
         "Specification",
@@ -647,7 +705,7 @@ def main(argv=None):
     plot_steps(doc / "datasheet_steps.png", corners[0])
     settle = plot_wake(doc / "datasheet_wake.png", time, signals, settings, float(printed[0]))
     write_characteristics(doc / "datasheet_characteristics.rst", found, corners, run_data, sweep_date,
-                          date.today().isoformat(), settle, resistive, rc_data)
+                          date.today().isoformat(), settle, resistive, rc_data, design_commit())
     missed = [summary.row.name for summary in found + resistive if summary.status == "missed"]
     open_rows = [summary.row.name for summary in found + resistive if not summary.measured]
     if missed:

@@ -234,8 +234,16 @@ The second-order intercept is a row of the project's own, because the band
 spans more than an octave: the second harmonic of a carrier at 950 to
 1075 MHz lands in band. It is measured with tones at 1000 and 1100 MHz, from
 the products at 2100 and 2000 MHz. It meets the +1.37 dBm of the reference
-design at tt and the fast corners and misses it at the slow ones; the table
+design at tt, ss_hot and the fast corners and misses it at ss_cold; the table
 gives the figures, and the design notes record the attempts to close it.
+
+With the wiring's resistance extracted, the front end misses three rows at
+code 0: the gain (at least 10 dB) at ff_hot, the gain with 25 ohm IF ports at
+ff_hot and ff_cold, and the noise figure (at most 7 dB) at every corner but
+ss_cold. The tables quote these rows from the resistance extractions, and
+``signoff/pending`` lists them as open. On the capacitance-only extractions
+the same rows are met; that extraction gives a wire no resistance, so those
+figures are not the IP's.
 
 .. include:: datasheet_characteristics.rst
 
@@ -243,8 +251,11 @@ Typical curves
 --------------
 
 The curves are taken at tt (1.8 V, 27 C) with all five blocks extracted.
-The gain and S11 of every code come from the band sweep in 10 MHz steps, and
-the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
+The gain and S11 of every code and the steps come from the band sweep in
+10 MHz steps on the capacitance-only extractions. The gain and S11 of code 0
+with wire resistance, drawn in black, and the noise figure come from the sparam
+and noise benches of ``signoff/arofe_rc.toml`` at the 13 frequencies of the
+sign-off benches.
 
 .. figure:: datasheet_gain_s11.png
 
@@ -254,7 +265,8 @@ the noise figure from ``.noise`` at the 13 frequencies of the sign-off bench.
 
 .. figure:: datasheet_nf.png
 
-   Noise figure at code 0. The dotted line is the 7 dB limit.
+   Noise figure at code 0 with wire resistance extracted. The dotted line is the 7 dB limit,
+   which it misses at tt.
 
 .. figure:: datasheet_steps.png
 
@@ -277,10 +289,12 @@ Layout
 
 Every block is drawn in Magic from the PDK's device generators and passes
 DRC, LVS and the LEF check. Their extracted netlists replace the schematics in
-every figure marked extracted. The chain is simulated on Magic's extraction
-with each device's parallel fingers written once with a multiplier, which
-gives the same answer as the separate fingers and runs about five times faster
-(design notes, "Every finger a device", which names the runs).
+every figure marked extracted. The rows marked extracted with R are simulated
+on Magic's extraction with wire resistance, every finger a device. The others
+are simulated on Magic's capacitance-only extraction with each device's
+parallel fingers written once with a multiplier, which gives the same answer
+as the separate fingers and runs about five times faster (design notes, "Every
+finger a device", which names the runs).
 
 .. figure:: layout_att_in.png
 
@@ -309,9 +323,19 @@ The Python model (``arofe/model.py``) describes the front end as a cascade of
 two-port networks, one for each block in each of its states, taken from runs
 of that block alone at the corner you choose. It gives the gain of every code
 across the band, the step errors, the noise figure and IIP3 without a run of
-the whole chain. Its gain at 1550 MHz agrees with the transistors within
-0.0001 dB at every code and corner (row ``model_agreement`` in the
-characteristics below).
+the whole chain. The model bench takes every block from the
+capacitance-only extraction with merged fingers and compares the model with
+the transistor chain on those same netlists: its gain at 1550 MHz agrees with
+them within 0.0008 dB at every code and corner (row ``model_agreement`` in the
+characteristics below). The model, its noise figure and its Touchstone files
+therefore hold for the capacitance-only extraction only, which gives a wire no
+resistance. In the sign-off runs of both extractions of the same design
+(characteristics below), the capacitance-only extraction reads 0.5 to 1.5 dB
+more gain and 2.0 to 2.8 dB less noise figure at code 0 than the extraction
+with resistance on which the limits are judged, over the corners and the band;
+at ff_hot, the worst corner, 1.10 dB more gain (11.01 against 9.91 dB) and
+2.80 dB less noise figure (6.92 against 9.72 dB). The files show the 10 dB
+gain and 7 dB noise figure rows met where the IP misses them.
 
 Run it at every corner with::
 
@@ -342,12 +366,16 @@ the sign-off, the band sweep and the generator in this order::
    make sweep-gain
    make datasheet
 
-``make datasheet`` reads ``build/signoff/arofe/spec/values.csv`` and
-``build/signoff/arofe/report.json`` of the last whole sign-off run and the
-sweep's runs in ``build/sweep``, and stops with an error when any of them is
-missing. It reruns the sparam, noise and wake benches at tt into
-``build/datasheet/tt`` for the curves, and refuses to write when that sparam
-run differs from the sweep or from the sign-off run by more than 0.02 dB,
+``make signoff`` runs both ``signoff/arofe.toml`` (capacitance only) and
+``signoff/arofe_rc.toml`` (wire resistance). ``make datasheet`` reads
+``spec/values.csv`` and ``report.json`` of the last run of each, in
+``build/signoff/arofe`` and ``build/signoff/arofe_rc``, and the sweep's runs in
+``build/sweep``, and stops with an error when any of them is missing. It
+reruns the sparam and wake benches at tt into ``build/datasheet/tt`` and the
+sparam and noise benches on the resistance extractions into
+``build/datasheet/rc`` for the curves. A row missed in those runs is quoted as
+missed; any other failure of them stops it. It refuses to write when a sparam
+run differs from the sweep or from its sign-off run by more than 0.02 dB,
 because the design has then changed since. Note that ``signoff sim`` without
 ``--out`` writes into the sign-off run's folder, and the generator will then
 refuse the mixed folder.

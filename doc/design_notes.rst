@@ -943,8 +943,9 @@ Worst over the five corners.
      -
 
 The committed design keeps RL at 88 ohm (attempt 3 of the resistance rows),
-which reads 9.93 dB of gain and 9.03 dB with 25 ohm IF ports at ff_hot with
-resistance. The gain, 25 ohm gain and noise figure rows of arofe_rc stay in
+which reads 9.91 dB of gain, 9.01 dB with 25 ohm IF ports (9.57 dB at
+ff_cold) and 9.72 dB of noise figure at ff_hot with resistance (``signoff run
+signoff/arofe_rc.toml`` of 2026-12-24 at commit 041fff9). The gain, 25 ohm gain and noise figure rows of arofe_rc stay in
 ``signoff/pending`` with three attempts each. Most of the noise is the gate
 poly of the s2d's pairs and of M1, which a Magic resistance extraction shows and
 a capacitance-only one does not. The next step is shorter pair fingers in the

@@ -5,7 +5,7 @@ The plan of the front end was reviewed before design, and again once the first
 circuits existed (S1, S2), and once more after the first landing at the
 typical corner (C1 to C7). C8 to C12 came from a review of the changed blocks
 and from the runs at the crossings of the ranges, and D1 to D6 from a review of
-the signed-off design with att_in and the LNA drawn. E1 to E5 came from a review
+the signed-off design with att_in and the LNA drawn. E1 to E6 came from a review
 of the drawn chain with resistance extracted, and G1 to G5 from a review of the
 plan to redraw its wiring. Each finding below broke the
 design with a concrete case. The table gives the case, its severity, the fix, and the bench or run
@@ -301,6 +301,12 @@ stands in ``signoff/pending``.
      - minor
      - Each figure names its run and its machine.
      - README
+   * - E6
+     - The datasheet and README called gain, noise figure and 25 ohm gain met
+       from capacitance-only runs.
+     - serious
+     - Those rows are quoted from the resistance extractions.
+     - ``make datasheet``
    * - G1
      - The tightest gain row is the gain with 25 ohm IF ports, with 0.41 dB of
        margin on capacitance only, and the attenuators' through paths were
@@ -339,7 +345,9 @@ stands in ``signoff/pending``.
      - signoff/arofe_crossings.toml extracts resistance.
      - every crossing row with resistance
 
-With 25 ohm IF ports the gain at code 0 is 10.31 dB at worst, at ff_hot
-(``signoff sim signoff/arofe.toml sparam --corner ff_hot --at rif=25`` with
-all five blocks extracted). The 25 ohm minimum is a requirement on the
-transimpedance stage that follows.
+With 25 ohm IF ports the gain at code 0 is 9.01 dB at worst, at ff_hot, and
+9.57 dB at ff_cold with wire resistance extracted (``signoff run
+signoff/arofe_rc.toml`` of 2026-12-24 at commit 041fff9), against 10 dB, and
+the row stands in ``signoff/pending``; on the capacitance-only extraction it
+reads 10.12 dB. The 25 ohm minimum is a requirement on the transimpedance
+stage that follows.

@@ -1,6 +1,7 @@
 # Datasheet generator tests
 
 import json
+import subprocess
 import shutil
 
 import numpy as np
@@ -8,7 +9,7 @@ import pytest
 
 from arofe.datasheet import (NOT_MEASURED, Row, check_same_run, check_signoff_against, check_sweep_against,
                              load_rows, read_report, read_signoff, read_values, row_table, source_of, summaries,
-                             plot_gain_s11, plot_wake, summarise, wake_settings)
+                             plot_gain_s11, plot_wake, quote_resistive, run_curves, summarise, wake_settings)
 from arofe.report import figures_by_frequency
 from arofe.sweep import Corner
 from conftest import CASES, ROOT, uneven_time
@@ -110,6 +111,42 @@ def test_unmeasured_rows_are_marked(signoff_run):
     print(line)
     assert NOT_MEASURED in line
     assert "sign-off 2026-12-23" not in line
+
+
+def test_resistive_rows_are_quoted_with_their_run():
+    gain = Row("gain", "sparam.gain_db", "Gain at code 0", "dB", min=10)
+    step = Row("step", "steps.step_db", "Each step", "dB", min=2.4, max=3.6)
+    found = [summarise(gain, [(11.3, "ff_hot", "x"), (14.5, "tt", "x")]),
+             summarise(step, [(2.9, "tt", "x")])]
+    for summary in found:
+        summary.source = "extracted"
+    rc = summarise(Row("rc_gain", "sparam.gain_db", "Gain, R", "dB", min=10),
+                   [(9.93, "ff_hot", "x"), (13.1, "tt", "x")])
+    rc.source = "extracted"
+    quoted = quote_resistive(found, [rc], "arofe_rc 2026-12-24")
+
+    # the quoted row keeps its own name and limit, and takes the figures, status and run of the R row
+    assert quoted[0].row is gain
+    assert (quoted[0].worst, quoted[0].worst_where, quoted[0].status) == (9.93, "ff_hot", "missed")
+    assert (quoted[0].source, quoted[0].run) == ("extracted with R", "arofe_rc 2026-12-24")
+    assert quoted[1] is found[1]
+    text = "\n".join(row_table(quoted, "arofe 2026-12-24"))
+    line = text.split("(``gain``)")[1].split("* -")[0]
+    print(line)
+    assert "arofe_rc 2026-12-24" in line and "missed" in line and "11.3" not in line
+
+
+def test_quoted_row_with_another_limit_fails():
+    found = [summarise(Row("nf", "noise.nf_db", unit="dB", max=7), [(6.8, "tt", "x")])]
+    rc = summarise(Row("rc_nf", "noise.nf_db", unit="dB", max=9), [(8.8, "tt", "x")])
+    with pytest.raises(ValueError, match="must keep its limit"):
+        quote_resistive(found, [rc], "arofe_rc 2026-12-24")
+
+
+def test_quoted_row_missing_from_the_resistance_run_fails():
+    found = [summarise(Row("s11", "sparam.s11_db", unit="dB", max=-7), [(-8.0, "tt", "x")])]
+    with pytest.raises(ValueError, match="no row rc_s11"):
+        quote_resistive(found, [], "arofe_rc 2026-12-24")
 
 
 def test_missing_run_fails(tmp_path):
@@ -255,3 +292,20 @@ def test_wake_plot_checks_the_printed_figure(tmp_path):
     assert (tmp_path / "wake.png").stat().st_size < 100_000
     with pytest.raises(ValueError, match="printed settle_us = 0.45"):
         plot_wake(tmp_path / "wake.png", time, signals, settings, 0.45)
+
+
+@pytest.mark.parametrize("status, printed, passes", [
+    (0, "row rc_gain, met: 12.97 dB (at least 10) at tt\n", True),
+    (1, "row rc_nf, missed: 8.06 dB (at most 7) at tt\n", True),
+    (1, "sparam tt: gain_db=12.974..13.984\n", False),
+    (2, "row rc_nf, missed: 8.06 dB (at most 7) at tt\n", False),
+])
+def test_curve_runs_take_missed_rows_only(monkeypatch, tmp_path, status, printed, passes):
+    def fake_run(command, **options):
+        return subprocess.CompletedProcess(command, status, stdout=printed)
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    if passes:
+        run_curves(tmp_path, 1, "signoff/arofe_rc.toml", ["sparam", "noise"])
+    else:
+        with pytest.raises(ChildProcessError):
+            run_curves(tmp_path, 1, "signoff/arofe_rc.toml", ["sparam", "noise"])

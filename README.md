@@ -46,93 +46,94 @@ device's parallel fingers merged (`signoff/arofe.toml`), because with
 resistance they do not finish in CI.
 
 The figures below come from `signoff run` of both configurations of
-2026-12-24 in the work tree at commit 72a8947 (RL at 95 ohm), on this 8-core
-machine. The committed design keeps RL at 88 ohm, which reads 9.93 dB of gain
-and 9.03 dB with 25 ohm IF ports at ff_hot with resistance and keeps the LNA's
-IIP3 share (see "Wiring cost" in doc/design_notes.rst). A clean clone of commit fc5f8d8 (RL at 88 ohm) ran `.ci/run`
-with an empty HOME on this 8-core machine in 14 min 51 s and exited 0:
-209 tests passed, `arofe.toml` and `arofe_rc.toml` ended SIGNOFF OPEN on the
-rows of `signoff/pending` only (IIP2 -0.24 dBm and the IIP3 share at the s2d
-input 0.92 dBm; gain 9.93 dB, gain with 25 ohm IF ports 9.03 dB and noise
-figure 9.70 dB at ff_hot with resistance), and the crossings and the five
-block configurations ended SIGNOFF PASS.
+2026-12-24 in the work tree at commit 041fff9 (RL at 88 ohm), on this 8-core
+machine. Both ended SIGNOFF OPEN on rows of `signoff/pending` only. With the
+wiring's resistance the front end misses three rows at code 0: the gain at
+ff_hot, the gain with 25 ohm IF ports at ff_hot and ff_cold, and the noise
+figure at every corner but ss_cold. Each stands in `signoff/pending` with
+three recorded attempts (doc/attempts/, where the rejected RL of 95 ohm has
+its figures).
 
-| Row on the resistance extractions | Limit | Worst | Worst corner | Status |
-|---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 10.16 dB | ff_hot | met (9.93 dB with RL at 88 ohm, pending) |
-| Gain with 25 ohm IF ports | at least 10 dB | 9.27 dB | ff_hot | missed, pending with three attempts |
-| Noise figure at code 0 | at most 7 dB | 9.60 dB | ff_hot | missed, pending with three attempts |
-| S11 at code 0 | at most -7 dB | -7.57 dB | ss_hot | met |
-| Each adjacent step | 2.4 to 3.6 dB | 2.51 to 3.38 dB | ss_hot | met |
-| Saturation margins | at least 0.05 V | 0.088 V | ff_hot | met |
-| M1 current | 6.4 to 9.6 mA | 6.62 to 9.39 mA | | met |
-| Largest rail drop of any block | at most 10 mV | 8.71 mV | ff_hot | met |
+| Row on the resistance extractions | Limit | Typical (tt) | Worst | Worst corner | Status |
+|---|---|---|---|---|---|
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 12.97 to 13.98 dB | 9.91 dB | ff_hot | missed, pending with three attempts |
+| Gain with 25 ohm IF ports | at least 10 dB | 12.08 to 13.00 dB | 9.01 dB (ff_cold 9.57 dB) | ff_hot | missed at ff_hot and ff_cold, pending with three attempts |
+| Noise figure at code 0 | at most 7 dB | 7.33 to 8.06 dB | 9.72 dB (ss_hot 9.07, ff_cold 7.56, ss_cold 6.99 dB) | ff_hot | missed at every corner but ss_cold, pending with three attempts |
+| S11 at code 0 | at most -7 dB | -12.10 to -9.28 dB | -7.50 dB | ss_hot | met |
+| Each adjacent step | 2.4 to 3.6 dB | 2.80 to 3.13 dB | 2.51 to 3.37 dB | ss_hot | met |
+| Saturation margins | at least 0.05 V | 0.164 V | 0.088 V | ff_hot | met |
+| M1 current | 6.4 to 9.6 mA | 7.73 mA | 6.63 to 9.39 mA | | met |
+| Largest rail drop of any block | at most 10 mV | 6.36 mV | 8.72 mV | ff_hot | met |
 
-The table below is from the capacitance-only sign-off before the wiring was
-redrawn, and is kept until the datasheet is regenerated. The capacitance-only
-run at 72a8947 read 11.25 dB of gain, 6.84 dB of noise figure and -8.08 dB of
-S11 at worst, and missed the IIP3 shares at ss_hot (0.56 and 0.37 dBm against
-+1 dBm, RL at 95 ohm).
+The table below is from the capacitance-only run of the same design. Gain,
+noise figure, S11 and the gain with 25 ohm IF ports are met there, but that
+extraction gives a wire no resistance, and the same rows on the resistance
+extractions above are the IP's figures.
 
 | Row of the specification | Limit | Typical (tt) | Worst | Worst corner | Source | Status |
 |---|---|---|---|---|---|---|
-| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.4 to 14.8 dB | 11.31 dB | ff_hot | extracted | met |
-| Noise figure at code 0, 290 K source | at most 7 dB | 5.0 to 5.4 dB | 6.76 dB | ff_hot | extracted | met |
-| S11 at code 0 | at most -7 dB | -10.6 to -9.2 dB | -8.08 dB | ff_cold | extracted | met |
-| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.90 to 3.14 dB | 2.71 to 3.28 dB | ff_hot | extracted | met |
-| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | 2.89 to 3.18 dB | 2.65 to 3.30 dB | ff_hot | extracted | met |
-| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.3 dBm | -5.72 dBm | ss_cold | extracted | met |
-| Active power at 1.8 V and 27 C | at most 32 mW | 30.5 mW | | tt | extracted | met |
+| Gain at code 0, 950 to 2150 MHz | at least 10 dB | 14.13 to 14.62 dB | 11.01 dB | ff_hot | extracted, capacitance only | met on capacitance only, missed with resistance |
+| Noise figure at code 0, 290 K source | at most 7 dB | 5.10 to 5.58 dB | 6.92 dB | ff_hot | extracted, capacitance only | met on capacitance only, missed with resistance |
+| S11 at code 0 | at most -7 dB | -10.50 to -9.11 dB | -7.91 dB | ff_cold | extracted, capacitance only | met, and met with resistance |
+| Each adjacent step, untrimmed | 2.4 to 3.6 dB | 2.90 to 3.15 dB | 2.74 to 3.28 dB | ss_hot | extracted | met |
+| Each step, 30 mismatch samples at each corner | 2.4 to 3.6 dB | 2.90 to 3.20 dB | 2.66 to 3.31 dB | ff_cold | extracted | met |
+| IIP3 at code 0, 960 and 980 MHz | at least -10 dBm | -1.5 dBm | -5.74 dBm | ss_cold | extracted | met |
+| Active power at 1.8 V and 27 C | at most 32 mW | 31.3 mW | | tt | extracted | met |
 | PD release to gain within 0.5 dB, sequencer acting | at most 1 us | 0.50 us | 0.63 us | ss_cold | extracted | met |
-| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | 15.09 dB | 11.94 dB | ff_hot | extracted | met |
-| LNA loop phase margin | at least 45 deg | 92.1 deg | 84.3 deg | ss_cold | extracted | met |
-| LNA loop gain margin | at least 10 dB | 12.2 dB | 10.73 dB | ss_cold | extracted | met |
-| Bias start-up after a supply ramp or PD release | at most 300 ns | 110 ns | 144 ns | ss_hot | extracted | met |
-| Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0005 dB | 0.0007 dB | ff_hot | model | met |
+| Whole circuit with the sequencer, 1550 MHz | at least 10 dB | 14.87 dB | 11.70 dB | ff_hot | extracted | met |
+| LNA loop phase margin | at least 45 deg | 91.2 deg | 83.1 deg | ss_cold | extracted | met |
+| LNA loop gain margin | at least 10 dB | 12.1 dB | 10.61 dB | ss_cold | extracted | met |
+| Bias start-up after a supply ramp or PD release | at most 300 ns | 73 to 116 ns | 149 ns | ss_hot | extracted | met |
+| Model against transistors, gain at 1550 MHz, every code | at most 0.5 dB | 0.0006 dB | 0.0008 dB | ff_hot | model, capacitance only | met |
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 25.24 and 0.205 ns | | | logic, routed | met |
 | Sequencer routed design rule violations | 0 | 0 | | | logic, routed | met |
-| IIP3 stretch | at least -7 dBm | -1.3 dBm | -5.72 dBm | ss_cold | extracted | met |
-| Power-down current stretch, ff_hot | at most 2 uA | | 0.92 uA | ff_hot | extracted | met |
+| IIP3 stretch | at least -7 dBm | -1.5 dBm | -5.74 dBm | ss_cold | extracted | met |
+| Power-down current stretch, ff_hot | at most 2 uA | | 0.93 uA | ff_hot | extracted | met |
 
-The project's own rows of that run are met too, except IIP2: LNA M1 current
-6.70 to 9.51 mA, saturation margins at least 0.098 V (0.090 V under mismatch,
-both the s2d's PMOS pair at ff_hot), gain with 25 ohm IF ports 10.41 dB, gain
-under mismatch 11.15 dB, and every block's power-down current at most 0.34 uA.
-`signoff run signoff/arofe_crossings.toml` on the same tree ended SIGNOFF
-PASS (the least saturation margin 0.056 V, the s2d's top source at slow
-devices on low poly at 85 C), and each block's configuration (`att_in.toml`,
-`lna.toml`, `att_rear.toml`, `s2d.toml`, `bias.toml`) checks DRC, LVS,
-extraction, the LEF abstract and the block's own row on Magic's unmerged
-extraction.
+The project's own rows of that run are met, except IIP2 and the IIP3 share at
+the s2d input: LNA M1 current 6.70 to 9.50 mA, saturation margins at least
+0.090 V (0.082 V under mismatch, both at ff_hot), gain under mismatch
+10.77 dB at worst and gain with 25 ohm IF ports 10.12 dB at worst (both on
+capacitance only; with resistance the 25 ohm gain misses, as above), and every
+block's power-down current at most 0.34 uA. `make check` also runs
+`signoff/arofe_crossings.toml`, which holds the cases once missed at the
+crossings of the ranges, and each block's configuration (`att_in.toml`,
+`lna.toml`, `att_rear.toml`, `s2d.toml`, `bias.toml`), which checks DRC, LVS,
+extraction with resistance, the LEF abstract and the block's own row; neither
+was part of the two runs above.
 
 IIP2 at code 0 (tones at 1000 and 1100 MHz, the f1+f2 and 2f1 products) must
-reach the reference's +1.37 dBm at every corner. It reads +4.2 dBm at tt,
--0.65 dBm at ss_cold, +0.98 dBm at ss_hot, +7.9 dBm at ff_cold and
-+13.0 dBm at ff_hot. Three attempts are recorded in doc/design_notes.rst and
-on the row; the best figure of the drawn chain, -0.21 dBm at ss_cold, came
-before the s2d's gate pull-up that the crossings' saturation margins needed.
-The front share at the s2d input reads at least +4.75 dBm (ss_hot) against
-its +4.5 dBm budget. The IIP3 shares at the LNA output and the s2d input read
-at least 1.92 and 1.72 dBm (ss_hot) against their +1 dBm budget.
+reach the reference's +1.37 dBm at every corner. It reads +4.7 dBm at tt,
+-0.24 dBm at ss_cold, +1.55 dBm at ss_hot, +8.4 dBm at ff_cold and
++15.5 dBm at ff_hot. Four attempts are recorded in doc/attempts/ and on the
+row. The front share at the s2d input reads at least +5.58 dBm (ss_hot)
+against its +4.5 dBm budget. The IIP3 share at the LNA output reads at least
+1.12 dBm (ss_hot) against its +1 dBm budget, and the share at the s2d input
+0.92 dBm at ss_hot and 0.97 dBm at ss_cold, which misses it and stands in
+`signoff/pending`.
 
 ### Budgets
 
 The architecture sets design targets inside the limits. These are missed, and
-stand in `signoff/pending` with their figures:
+stand in `signoff/pending` with their figures. Gain, noise figure, S11 and the
+steps are given with resistance, and on capacitance only in brackets.
 
 | Target | Budget | Figure |
 |---|---|---|
-| Gain at code 0, worst | at least 11.5 dB | 11.31 dB at ff_hot |
-| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 5.0 to 5.4 dB at tt, 6.76 dB at ff_hot |
-| S11, typical | at most -10 dB | -9.25 dB at tt (the worst-corner budget of -8 dB is met) |
-| LNA loop gain margin | at least 12 dB | 10.73 dB at ss_cold |
-| Active power | at most 28 mW | 30.5 mW |
-| IIP2, typical | at least +8 dBm | +4.2 dBm at tt |
+| Gain at code 0, typical and worst | 14 to 16 dB, at least 11.5 dB | 12.97 to 13.98 dB at tt, 9.91 dB at ff_hot (14.13 to 14.62 dB, 11.01 dB) |
+| Noise figure, typical and worst | at most 4.5 and 6.2 dB | 7.33 to 8.06 dB at tt, 9.72 dB at ff_hot (5.10 to 5.58 dB, 6.92 dB) |
+| S11, typical and worst | at most -10 and -8 dB | -9.28 dB at tt, -7.50 dB at ss_hot (-9.11 dB, -7.91 dB at ff_cold) |
+| Each step, worst | 2.7 to 3.3 dB | 2.51 to 3.37 dB at ss_hot (2.74 to 3.28 dB, met) |
+| LNA loop gain margin | at least 12 dB | 10.61 dB at ss_cold |
+| Active power | at most 28 mW | 31.3 mW |
+| IIP2, typical | at least +8 dBm | +4.7 dBm at tt |
+| Wiring cost at ff_hot: gain with 25 ohm IF ports, noise figure | at most 0.5 dB, at most 0.2 dB | 1.11 dB (10.12 against 9.01 dB), 2.80 dB (6.92 against 9.72 dB) |
 
-The steps meet their targets: 2.90 to 3.14 dB at tt, 2.71 to 3.28 dB at worst
-and 2.65 to 3.30 dB under mismatch. IIP3 (-1.3 dBm at tt, -5.72 dBm at worst)
-and the phase margin (84.3 deg) meet theirs too.
+The typical steps (2.80 to 3.13 dB with resistance, 2.90 to 3.15 dB on
+capacitance only), the steps under mismatch (2.66 to 3.31 dB), IIP3 (-1.5 dBm
+at tt, -5.74 dBm at worst), the wake-up, the bias start-up and the phase
+margin (83.1 deg) meet theirs.
 
 ## Set-up and use
 
@@ -249,24 +250,37 @@ The same deck runs the whole transistor chain at all eight codes, and the
 bench prints the model's gain error against it at 1550 MHz. The model's steps
 are a project row of their own (model_step, 2.4 to 3.6 dB).
 
-The model bench at each corner (`make model` of 2026-12-23, on the design of
-the sign-off run above, with all five blocks extracted) gives the figures
-below. The iip3 column is the transistor two-tone run of that sign-off.
+The model bench takes every block from the capacitance-only extraction with
+merged fingers (the netlists of `signoff/arofe.toml`) and compares the model
+with the transistor chain on those same netlists. Its agreement, its noise
+figure and its Touchstone files therefore hold for the capacitance-only
+extraction only, which gives a wire no resistance. In the two sign-off runs
+of Results, that extraction reads 0.5 to 1.5 dB more gain and 2.0 to 2.8 dB
+less noise figure at code 0 than the resistance extraction on which the limits
+are judged, over the corners and the band; at ff_hot, 1.10 dB more gain (11.01
+against 9.91 dB) and 2.80 dB less noise figure (6.92 against 9.72 dB). The
+Touchstone files therefore show the 10 dB gain and 7 dB noise figure rows met
+where the IP misses them.
+
+The model bench at each corner (`make model` of 2026-12-24 in the work tree at
+commit 041fff9, the design of the sign-off runs in Results) gives the figures
+below. The iip3 column is the transistor two-tone run of the capacitance-only
+sign-off.
 
 | Corner | Worst gain error | Model steps, 950 to 2150 MHz | Model NF at 1550 MHz | Transistor chain NF at 1550 MHz | Model IIP3 at 970 MHz | iip3 bench | Model IIP3 of code 0 over the band |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0005 dB | 2.90 to 3.14 dB | 5.10 dB | 5.10 dB | -1.3 dBm | -1.3 dBm | -1.3 to -0.8 dBm |
-| ss_cold | 0.0005 dB | 2.86 to 3.24 dB | 4.23 dB | 4.23 dB | -5.7 dBm | -5.7 dBm | -5.7 to -5.4 dBm |
-| ss_hot | 0.0005 dB | 2.74 to 3.28 dB | 5.95 dB | 5.95 dB | -3.4 dBm | -3.3 dBm | -3.4 to -2.9 dBm |
-| ff_cold | 0.0006 dB | 2.73 to 3.21 dB | 4.47 dB | 4.47 dB | -1.8 dBm | -1.8 dBm | -1.8 to -1.4 dBm |
-| ff_hot | 0.0007 dB | 2.71 to 3.14 dB | 6.48 dB | 6.48 dB | -2.3 dBm | -2.3 dBm | -2.3 to -1.8 dBm |
+| tt | 0.0006 dB | 2.90 to 3.15 dB | 5.20 dB | 5.20 dB | -1.5 dBm | -1.5 dBm | -1.6 to -1.1 dBm |
+| ss_cold | 0.0006 dB | 2.86 to 3.25 dB | 4.32 dB | 4.32 dB | -5.9 dBm | -5.7 dBm | -5.9 to -5.6 dBm |
+| ss_hot | 0.0006 dB | 2.75 to 3.28 dB | 6.06 dB | 6.06 dB | -3.7 dBm | -3.5 dBm | -3.7 to -3.2 dBm |
+| ff_cold | 0.0007 dB | 2.74 to 3.22 dB | 4.56 dB | 4.56 dB | -1.9 dBm | -1.9 dBm | -1.9 to -1.5 dBm |
+| ff_hot | 0.0008 dB | 2.74 to 3.16 dB | 6.60 dB | 6.60 dB | -2.8 dBm | -2.8 dBm | -2.8 to -2.2 dBm |
 
 The gain error is that of a linear cascade of the same devices at the same
 operating points, so it stays far under the 0.5 dB row. The model's noise
-figure agrees with the noise bench to 0.001 dB, and its IIP3 with the iip3
-bench to within 0.1 dB. Records too long for sign-off, such as the steps and
-IIP3 of every code across the band, come from the model's Touchstone files and
-say so.
+figure agrees with the noise bench on the same netlists to 0.001 dB, and its
+IIP3 with the iip3 bench to within 0.2 dB. Records too long for sign-off, such
+as the steps and IIP3 of every code across the band, come from the model's
+Touchstone files and say so.
 
 ## Layout
 
@@ -309,7 +323,7 @@ must fail its row at some corner.
 
 The halved section resistor moves the step from about 3.0 to 2.5 dB, because
 the section's MIMs carry most of its current in the band, so it fails the step
-rows at ff_cold only (2.37 dB in the faults check of the sign-off run above),
+rows at ff_cold only (2.35 dB in the faults check of the capacitance-only sign-off run of Results),
 in the transistors and in the model alike.
 
 ## Documents
