@@ -987,3 +987,16 @@ Attempt records that the sign-off read as files
 The first ``signoff run signoff/arofe.toml`` of this work stopped the IIP2 row
 with an error, because the sign-off now reads each ``out_of_reach`` entry as the
 path of an attempt's record. Each attempt has its own file in doc/attempts/.
+
+Datasheet quoted from the capacitance-only run
+----------------------------------------------
+
+The datasheet's gain, noise figure, S11 and 25 ohm gain rows came from
+``signoff/arofe.toml``, whose capacitance-only extraction gives a wire no
+resistance, and read met where ``signoff/arofe_rc.toml`` misses them (9.91 dB of
+gain and 9.72 dB of noise figure at ff_hot, ``signoff run`` of 2026-12-24 at
+commit 041fff9). The generator now quotes those rows from the resistance run.
+Its curve run on the resistance extractions then stopped, because ``signoff
+sim`` exits 1 when a row is missed (the noise figure at tt); it now takes exit
+status 1 when the run printed missed rows, and the noise plot's axis, fixed at
+8 dB, now reaches past the largest figure.

@@ -1,8 +1,8 @@
 # Datasheet generator tests
 
 import json
-import subprocess
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
